@@ -6,18 +6,27 @@ BENCH ?= function
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: demo test pytest signoff sim gmid blocks tfsweep mirror dacm records clean
+.PHONY: demo test pytest rules extract signoff sim gmid blocks tfsweep mirror daoffset dacm crossings trimcodes records clean
 
 # the whole circuit at tt: f and duty against gamma and R_B
 demo:
 	$(PYTHON) -m kitebridge.bench demo --process tt
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# our own check of LU.b and the wide-metal spacing rules on the drawn core
+rules: layout
+	$(PYTHON) -m layout.rules build/gds/kb_igen.gds
+
+# the drawn kb_igen extracted, its parallel fingers merged for the whole-circuit benches
+extract: layout
+	signoff extract signoff/kb_igen.toml kb_igen
+	$(PYTHON) -m layout.merge build/extracted/kb_igen.spice build/extracted/kb_igen_merged.spice
+
+signoff: layout extract
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -33,7 +42,7 @@ gmid:
 	$(PYTHON) -m kitebridge.gmid --process ff --temp 125
 
 # runs outside CI; each records its output, failures too, in doc/runs/
-BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start integ_turn integ_stb da_dc da_chop da_stb
+BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start integ_turn integ_stb da_dc da_chop da_stb da_bw logic_delay ls_levels
 CORNERS := tt ss_cold ff_hot
 
 blocks:
@@ -50,13 +59,37 @@ mirror:
 	@mkdir -p doc/runs
 	signoff sim tb/blocks.toml igen_dc --corner tt --samples 20 -j 2 2>&1 | grep -v '^Not a sign-off' | tee doc/runs/mirror.txt
 
+daoffset:
+	@mkdir -p doc/runs
+	signoff sim tb/blocks.toml da_offset --corner tt --samples 20 -j 2 2>&1 | grep -v '^Not a sign-off' | tee doc/runs/daoffset.txt
+
 dacm:
 	@mkdir -p doc/runs
 	@for corner in ss_cold ff_hot; do \
 		signoff sim tb/blocks.toml da_cm --corner $$corner --at vdd=3.0,3.6 -j 2 2>&1 | grep -v '^Not a sign-off' ; \
 	done | tee doc/runs/dacm.txt
 
-records: blocks tfsweep mirror dacm
+CROSSING_BENCHES := igen_dc rbank_code da_dc da_chop integ_turn cmp_delay logic_delay ls_levels
+
+crossings:
+	@mkdir -p doc/runs
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim tb/crossings.toml $$bench --samples 0 -j 6 2>&1 | grep -v '^Not a sign-off' ; \
+	done | tee doc/runs/crossings.txt
+
+# the codes that five mismatch samples trim to at the slow and fast corners
+trimcodes:
+	@mkdir -p doc/runs
+	@for corner in ss_cold ff_hot; do \
+		signoff sim tb/blocks.toml trimcodes --corner $$corner --samples 5 -j 6 2>&1 | grep -v '^Not a sign-off' ; \
+	done | tee doc/runs/trimcodes.txt
+
+records: blocks tfsweep mirror daoffset dacm crossings trimcodes
+
+# kb_igen drawn on the kit's PCells (build/gds/kb_igen.gds) and its picture for the datasheet
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kb_igen.py
 
 clean:
 	rm -rf build

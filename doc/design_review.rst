@@ -21,12 +21,13 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - With typical at code 64 and a 0.37% step, a slow part trims to 0.826 of typical R_ref and rounding alone
        costs 0.22%. A fast part runs out of codes at 1.233.
      - fails f0_trim
-     - The array covers 0.818 to 1.247 of typical with an LSB of 0.41% of its lowest value, typical near code 54.
-       trim.py stops with an error when the code falls outside the array.
+     - The array first covered 0.818 to 1.247 of typical with an LSB of 0.41%, typical near code 54; after RV-1 it
+       covers 0.789 to 1.250 with 0.46%, typical at code 58. trim.py stops with an error when the code falls
+       outside the array.
      - ``make tfsweep`` (all 128 codes at tt, ss, ff, 27 C, 3.3 V), the trimmed bench at every corner,
        tests/test_trim.py
-     - doc/runs/tfsweep.txt: 0.818 to 1.246 of code 54 at all three, largest step 0.416%, DNL at most 0.18 LSB,
-       monotonic. Trimmed bench: TF 56 at tt (f0 -0.023%), TF 4 at ss_cold, TF 126 at ff_hot.
+     - doc/runs/tfsweep.txt: 0.789 to 1.250 of code 58 at all three, largest step 0.465%, DNL at most 0.19 LSB,
+       monotonic. Trimmed bench: TF 58 at tt (f0 -0.046%), TF 10 at ss_cold, TF 122 at ff_hot.
    * - DR-2
      - At ss_cold the loop delay reaches 10.5 ns and more once DA1's settling after a chop is counted, which puts
        the five-point nonlinearity near its limit.
@@ -35,9 +36,10 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
        2 ns.
      - ``make blocks``: kb_cmp delay, kb_integ turn-around and kb_da chop settling at tt, ss_cold and ff_hot; the
        trimmed bench at ss_cold
-     - doc/runs/blocks.txt: the integrator lag of 1.2 to 1.5 ns meets its share. The comparator's 5.0 to 5.7 ns
-       holds at tt alone, since its offset moves with the corner (CUT-2). DA1's signal settles with a 21 ns time
-       constant at tt and 35 ns at ff_hot, far over its share (CUT-1). Both are listed in signoff/pending.
+     - doc/runs/blocks.txt: the integrator lag of 1.2 to 1.5 ns meets its share. The second comparator's delay is
+       3.4 to 5.3 ns and its offset -1.3 to +0.2 mV at tt, ss_cold and ff_hot (CUT-2). kb_da1 settles with a 6.2
+       to 8.8 ns time constant, over its 5 ns share (CUT-1, signoff/pending da_settling). Trimmed bench at
+       ss_cold: nonlinearity 0.119% of span.
    * - DR-3
      - The output edge follows the latch, but the triangle turns t_sw + tau_int later and the phase comparator
        adds its delay, so the duty moves by (t_C3 + t_sw + tau_int) / T_half.
@@ -77,8 +79,8 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - Trimming inside every bench with a transient for each gamma or R_B point needs about 182 whole-circuit
        transients, past CI's aim.
      - CI past its aim
-     - One trimmed bench trims each part once and reads every gamma, R_B and wire step from one transient, with
-       segments of 0.3 us to settle and 3.9 us to read. See RV-3.
+     - One trimmed bench trims each part once and reads every gamma, R_B and wire step on the same running
+       circuit, one core period a reading. See RV-3.
      - .ci/run prints the time of every bench and of the whole run (kitebridge/cputime.py).
      - See RV-3.
    * - DR-8
@@ -103,42 +105,41 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - The first reading at the reset code predicts the code, and the second reading, taken at that code, sets
        the last few steps, so the extrapolation spans a few steps only.
      - tests/test_trim.py (test_slow_part_with_offset_term), the project's row f0_trim_mismatch
-     - The synthetic slow part trims within 0.25%. Trimmed bench, five samples at tt: -0.162 to +0.149%, and
-       -0.750% for the sample with the largest DA1 offset (signoff/pending, RV-1).
+     - The synthetic slow part trims within 0.25%. Trimmed bench (extracted kb_igen, kb_da1), five samples at tt:
+       -0.133 to +0.127%.
    * - RV-1
      - An ss part needs 0.827 of typical R_ref, and DA1's offset lowers f0 by rho^2. At 0.25 mV sigma the 3-sigma
        part needs 0.798 of typical, below the array's 0.818.
      - fails f0_trim at ss on offset parts
      - The array must cover the corners and the offset spread at 3 sigma with codes to spare: about 0.79 to 1.25
-       of typical with an LSB near 0.46%. Designed (0.789 to 1.250 of R(58), 0.46% step, reset code 58,
-       commit b038d31), but kb_igen keeps the first array until kb_da1 is in kb_core: with the first cut's DA1
-       a tt sample needed TF -0.8 of the new array.
+       of typical with an LSB near 0.46%. kb_igen spans 0.789 to 1.250 of R(58) with a 0.46% step and reset
+       code 58. With the first cut's DA1 a tt sample had needed TF -0.8; with kb_da1 it trims to TF 52.
      - The trimmed bench at every corner printing the codes; five samples at ss_cold and ff_hot recorded once;
        ``make tfsweep``
      - TF sweep of the resized array (commit b038d31): 0.789 to 1.250 at tt, ss and ff, largest step 0.465%,
        DNL at most 0.19 LSB.
-       Trimmed bench (schematic, outside CI): TF 10 at ss_cold and 122 at ff_hot; with kb_da1 the five tt samples
-       trim to TF 55 to 59. The codes of five samples at ss_cold and ff_hot are not recorded yet (f0_array).
+       Trimmed bench (extracted kb_igen): TF 10 at ss_cold, 58 at tt and 122 at ff_hot; the five tt samples trim
+       to TF 52 to 61. Five samples (schematic, ``make trimcodes``, doc/runs/trimcodes.txt): TF 8 to 11 at
+       ss_cold and 118 to 123 at ff_hot, f0 after trim -0.148 to +0.215%.
    * - RV-2
      - The five-point nonlinearity is (rho^2 + eps + 2 tau_DA / T_half) / 20 of span plus DA1's curvature. The
        first cut's sample with k 109.6 (rho near 0.3) gives 0.70% by this, against 0.68% measured.
      - fails nonlinearity_mismatch
-     - DA1's input-referred offset at most 0.2 mV sigma over all of its devices. kb_da1 reaches 0.41 mV in two
-       passes (doc/failures.rst); it is not yet in kb_core, because the whole circuit with it ran past the CPU
-       budget.
+     - DA1's input-referred offset at most 0.2 mV sigma over all of its devices. kb_da1, now DA1 in kb_core,
+       reaches 0.41 mV in two passes (doc/failures.rst); the row stays in signoff/pending (da1_offset).
      - DA1's offset over 20 samples at tt; nonlinearity_mismatch and sensitivity_mismatch in CI
-     - da_offset: 0.41 mV sigma over 20 samples at tt. Trimmed bench with kb_da1, five samples at tt (outside
-       CI): nonlinearity 0.114 to 0.159%, k 96.9 to 98.2, f0 -0.165 to +0.084%. With the first cut's DA1 in
-       kb_core the rows stay pending.
+     - da_offset: 0.416 mV sigma over 20 samples at tt (doc/runs/daoffset.txt). Trimmed bench, five samples at
+       tt: nonlinearity 0.121 to 0.260% of span, k 94.8 to 103.5; both rows met.
    * - RV-3
      - The first cut's benches took 352 CPU-minutes in the cputime table of a clean-clone run, about three hours
        on a 2-core machine, past the 120 minutes that CI allows.
      - no landing on a 2-core CI machine
-     - One trimmed bench: one trim per corner and sample, one transient for every step, readings of 0.3 us to
-       settle and 3.9 us to read, and mismatch samples that run the five gamma points alone. Supplies and codes
-       ideal at the pins, since the 1 Ohm supply cost six times the steps at ss_cold. reltol=1e-3 still stopped
-       as comparators switched, so reltol=1e-4 stays, with 1 TOhm and 1 fF on every node, which halve a run at
-       ss_cold.
+     - One trimmed bench: one trim per corner and sample, and every reading of a part taken on one running
+       circuit (ngspice's shared library, paused and altered between readings), one core period a reading
+       after 0.4 us to settle (1.5 us after a change of codes); mismatch samples read the five gamma points
+       alone. Supplies and codes ideal at the pins, since the 1 Ohm supply cost six times the steps at
+       ss_cold. reltol=1e-3 still stopped as comparators switched, so reltol=1e-4 stays, with 1 TOhm and 1 fF
+       on every node, which halve a run at ss_cold, and KLU. The function bench reads its steps the same way.
      - .ci/run prints the time of every bench and the total (kitebridge/cputime.py)
      - See the README for the clean-clone run's table.
    * - RV-4
@@ -147,7 +148,7 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - supply_current past 3.2 mA
      - DA1 may add at most 0.8 mA, and the macro stays within 2.9 mA at tt.
      - The trimmed bench's idd_ma at tt
-     - Trimmed bench at tt: 1.84 mA with the first cut's DA1 and comparators.
+     - Trimmed bench at tt: 2.31 mA with kb_da1 and the second comparators (1.84 mA with the first cut's).
    * - RV-5
      - Counting DA1's settling in the loop delay t_d would miss f0 by 2 tau_DA / T_half, since at gamma 0 nothing
        settles.
@@ -161,17 +162,18 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
        bench's 23.5 MHz crossover belongs to one side's boost loop, not to the signal path.
      - fails sensitivity and nonlinearity at ff_hot
      - DA1's closed-loop bandwidth at least 30 MHz at every corner (tau at most 5 ns), designed together with
-       RV-2, each local loop at 60 degrees or more. kb_da1: 46, 54 and 35 MHz, 61 to 64 degrees, but tau 6.1 to
-       8.8 ns; not yet in kb_core (CPU budget).
+       RV-2, each local loop at 60 degrees or more. kb_da1, now DA1 in kb_core: 44.9, 52.5 and 34.5 MHz, 61.7 to 64.2
+       degrees, but tau 6.2 to 8.8 ns (da_bw, doc/runs/blocks.txt).
      - A kb_da ac bench printing the bandwidth; the trimmed bench at every corner
-     - da_bw and da_stb at every corner. Trimmed bench at ff_hot with kb_da1 and the second comparator (outside
-       CI): k 93.8, nonlinearity 0.131%. Listed in signoff/pending (da_settling and the rows).
+     - da_bw and da_stb at every corner (doc/runs/blocks.txt). Trimmed bench: k 96.7, 97.8 and 93.8 at tt,
+       ss_cold and ff_hot, nonlinearity 0.120 to 0.137% of span; both rows met. The 5 ns settling stays in
+       signoff/pending (da_settling).
    * - CUT-2
      - kb_cmp's systematic offset moves with the corner: C1 fires 14.7 ns late at ff_hot and 2.2 ns early at
        ss_cold on the 1.65 V/us triangle (13 to 15 mV).
      - f0 drift -3.55% at ff_hot, near its 5% limit
      - Offset within 3 mV and delay within 6 ns at every corner, offset read on a slow ramp and delay on the
-       fast one. A second cut met both (commit 0463588) but is not yet in kb_core (CPU budget).
+       fast one. The second cut, now in kb_core, meets both.
      - ``make blocks`` (cmp_delay at tt, ss_cold and ff_hot); the trimmed bench's f0_drift_pct
-     - Second cut in cmp_delay: offset -1.3 to +0.2 mV and delay 3.4 to 5.3 ns at tt, ss_cold and ff_hot;
-       trimmed bench at ff_hot with it: f0 drift -2.01%. The first cut stays in kb_core (cmp_offset).
+     - Second cut in cmp_delay: offset -1.3 to +0.2 mV and delay 3.4 to 5.3 ns at tt, ss_cold and ff_hot
+       (doc/runs/blocks.txt); trimmed bench: f0 drift +1.12% at ss_cold and -1.99% at ff_hot.

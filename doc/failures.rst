@@ -214,9 +214,8 @@ With kb_da1, the second comparator and the extracted kb_igen, a clean-clone run 
 trimmed mismatch sample against about 380 s before, and its benches were on course for about 190 CPU-minutes,
 past the 120 that CI allows. Extraction alone adds about 35% (a 10 us reading at tt took 239 s against 177 s on
 the schematic, both under full load); the rest comes with the new blocks and the 6 us start they needed. The
-macro keeps the first cut's DA1 and comparator with the drawn kb_igen until a trimmed part costs less (fewer
-transients per trim, or a shorter start), and the two new cells stay in netlist/kb_da1.sp and in the commit
-history.
+macro kept the first cut's DA1 and comparator with the drawn kb_igen for a while; the fix that brought the new
+cells back is in "Readings on a running circuit" below.
 
 A mismatch sample out of the resized array
 ------------------------------------------
@@ -225,4 +224,35 @@ in the clean-clone run (its DA1 offset lowers f0 by more than the 0.2 mV sigma t
 so the trimmed bench stopped there and the sample rows had no value; the run also reached 116.9 CPU-minutes with
 the extracted kb_igen. The macro, its benches and signoff/kitebridge.toml are back at the last run that met the
 budget (57fc0a3, 78.5 CPU-minutes, SIGNOFF OPEN). The resized array, kb_da1, the second comparator and the drawn
-kb_igen (layout/kb_igen.py with layout/kb_igen.toml) go back in together once a trimmed part costs less.
+kb_igen went back in together once a trimmed part cost less; with kb_da1 the same sample trims to TF 52.
+
+Readings on a running circuit
+-----------------------------
+Each reading used to be a transient of its own: 6 us of start-up, 0.3 us to settle and 3.9 us to hold three
+output periods, so that one whole core period surely lay between two rising edges. A part at tt took four such
+runs (64 us), and the whole circuit with kb_da1, the second comparator and the extracted kb_igen costs about 10
+CPU-seconds per microsecond. The benches now hold one transient open in ngspice's shared library
+(kitebridge/session.py): they pause it, change the codes or the bridge with ``alter``, and read the first whole
+core period from an output edge to the fourth after it, once the change has settled. A part at tt is then one run
+of about 35 us, and a part off tt two. Settling was measured on the running circuit at the three corners: a step
+of the bridge moves the next period by 80 ppm 0.2 us later and 18 to 35 ppm 0.4 to 0.5 us later (1 ppm for
+gamma), a change of TF by 350 to 570 ppm 0.4 to 0.6 us later and by less than 4 ppm from 1.4 us, so SETTLE is
+0.4 us and SETTLE_CODE 1.5 us. KLU in place of ngspice's own matrix solver cut a 3 us run at tt from 50.4 to 41.4
+CPU-seconds with the same time points. The function bench reads its three steps the same way. In a ``signoff sim``
+of trimmed, function, startup and stability at every corner and sample on 8 cores (extracted kb_igen), the
+benches took 84.8 CPU-minutes: trimmed 59.6, function 9.9, startup 8.7 and stability 6.4.
+
+trtol=3 stopped on a level shifter
+---------------------------------
+trtol=3 took a quarter fewer time points than trtol=1 on a 3 us run and moved f by 2e-5, but in the running
+benches ngspice stopped with "timestep too small" at 14.4 us on node xlf0.a (a level shifter whose input never
+changes) at tt, and again at ss_cold; trtol=7 had stopped on the same cell's nodes. A stop repeats the whole run,
+so trtol stays at 1.
+
+Stability operating point at ss_cold
+------------------------------------
+With the second comparator loading the integrator's fixture in tb/stability.sp, the operating point at ss_cold
+failed through dynamic gmin, true gmin and source stepping, the transient operating point stopped, and the ac
+runs had no vectors; the run took 331 s and gave no margin. 1 TOhm from every node to ground
+(``rshunt=1e12``) lets it converge, and the margins at ss_cold are 71.6 (generator), 89.0 (integrator) and 61.8
+degrees (DA1).

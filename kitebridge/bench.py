@@ -8,7 +8,6 @@ around the kit's models for the process named by --process.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -16,33 +15,41 @@ from pathlib import Path
 
 import numpy as np
 
-from kitebridge import spice, trim, waves
+from kitebridge import session, spice, trim, waves
 from kitebridge.waves import FOUT_PER_CORE
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("kb_igen", "kb_rbank", "kb_da", "kb_integ", "kb_cmp", "kb_logic", "kb_ls")
+LEAVES = ("kb_igen", "kb_rbank", "kb_da", "kb_da1", "kb_integ", "kb_cmp", "kb_logic", "kb_ls")
 
-# segment timing: the supply ramps up in RAMP and the loop settles within START (at tt its second period is still
-# 3% long at 3 us, and steady from 4 us); each segment then settles for
-# SETTLE and holds MEASURE, three output periods at 0.77 MHz, so that one whole core period always lies between
-# two rising edges inside it (the oscillator keeps no state across a turn, so the first clean period is the
-# one that starts after a change)
+# Timing of a run: the supplies ramp up in RAMP and the loop settles within START (at ss_cold kb_da1's bias and
+# the core's periods are steady from 5.0 us). After each change of codes or bridge the run goes on for SETTLE
+# and then reads the first whole core period that follows: from one output edge to the fourth after it (two
+# output periods, both halves of the chopping). The oscillator keeps no state across a turn, so that period is
+# the part's steady period; the next change follows right after it, on the same running circuit.
 RAMP = 0.5e-6
-START = 4.5e-6
-SETTLE = 0.3e-6
-MEASURE = 3.9e-6
-CODE_EDGE = 1e-9
+START = 6.0e-6
+SETTLE = 0.4e-6
+# A period that starts 0.4 to 0.5 us after a step of the bridge is within 1 ppm for gamma and 18 to 35 ppm for
+# R_B and the wires (80 ppm at 0.2 us, 4 ppm from 0.7 us). After a change of the codes the period is 350 to 570
+# ppm short 0.4 to 0.6 us later, 35 ppm 1.0 to 1.2 us later and within 4 ppm from 1.4 us (all three corners).
+SETTLE_CODE = 1.5e-6
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 
+# a run reads at most this many core periods, and a reading waits at most ADVANCES pauses for its edges: a part
+# that stops oscillating fails by count, not by time
+MAX_READINGS = 24
+MAX_CORE_PERIOD = 6e-6
+ADVANCES = 40
 
 # Supplies and codes are ideal at the pins: behind 1 Ohm the supply node needed small steps all through the run.
 # At reltol=1e-3 ngspice stopped with "timestep too small" as a comparator switched, at every corner and with
-# every option tried, so the kit's reltol=1e-4 stays. 1 TOhm and 1 fF from every node to ground (1 pA, and less
-# than the wiring of any net) halve the time of a run at ss_cold. A run that stops all the same is repeated once
-# without them, and says so (doc/failures.rst).
-SOLVERS = (".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-15",
-           ".option method=gear reltol=1e-4 trtol=1")
+# every option tried, so the kit's reltol=1e-4 stays; trtol=3 stopped the same way on a level shifter's node
+# (doc/failures.rst). KLU factors the matrix in half the time of ngspice's own solver, for the same time points.
+# 1 TOhm and 1 fF from every node to ground (1 pA, and less than the wiring of any net) halve the time of a run
+# at ss_cold. A run that stops all the same is repeated without them, and says so.
+SOLVERS = (".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-15 klu",
+           ".option method=gear reltol=1e-4 trtol=1 klu")
 
 
 class BenchError(RuntimeError):
@@ -51,7 +58,7 @@ class BenchError(RuntimeError):
 
 @dataclass
 class Segment:
-    """One steady state of a run: codes and bridge settings held for SETTLE + MEASURE."""
+    """One steady state of a run: codes and bridge settings, read over one whole core period."""
     tf: int
     tr: int
     gamma: float = 0.0
@@ -119,32 +126,25 @@ def corner_from_process(process, vdd, vddd, temp, folder):
     return Corner(process, header, netlist, vdd, vddd, temp, folder)
 
 
-def steps(values, times, edge):
-    """PWL points that hold each value from its start time, with linear edges of the given length."""
-    points = [f"0 {values[0]:.9g}"]
-    for previous, value, start in zip(values, values[1:], times[1:]):
-        points.append(f"{start:.6e} {previous:.9g} {start + edge:.6e} {value:.9g}")
-    return f"pwl({' '.join(points)})"
+SIGNALS = ("v(fout)", "i(vsup)", "i(vsupd)", "v(xdut.v1)", "v(xdut.xopen.ibo)", "v(rbo)", "i(vrbo)")
 
 
-def code_sources(prefix, bits, values, times, vddd):
-    """PWL sources for a code bus at VDDD levels with 1 ns edges, driven ideally: a pin behind 1 kOhm is a node
-    with a picosecond time constant, where ngspice stopped at reltol=1e-3 (doc/failures.rst)."""
-    lines = []
-    for bit in range(bits):
-        levels = [vddd if (value >> bit) & 1 else 0.0 for value in values]
-        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {steps(levels, times, CODE_EDGE)}")
-    return lines
+def code_sources(prefix, bits, value, vddd):
+    """Constant sources for a code bus at VDDD levels, driven ideally: a pin behind 1 kOhm is a node with a
+    picosecond time constant, where ngspice stopped at reltol=1e-3 (doc/failures.rst)."""
+    return [f"v{prefix}{bit} {prefix}{bit} 0 dc {vddd if (value >> bit) & 1 else 0:g}" for bit in range(bits)]
 
 
-def control_source(name, values, times, edge=10e-9):
-    return f"v{name} {name} 0 {steps(values, times, edge)}"
+def source_values(segment, vddd):
+    """Every source that a segment sets, by name."""
+    values = {f"vtf{bit}": vddd if (segment.tf >> bit) & 1 else 0.0 for bit in range(7)}
+    values.update({f"vtr{bit}": vddd if (segment.tr >> bit) & 1 else 0.0 for bit in range(5)})
+    values.update({"vgam": segment.gamma, "vrbs": segment.r_bridge, "vrw": segment.r_wire})
+    return values
 
 
-def core_deck(corner, segments, title, wave_file="fout.txt", solver=SOLVERS[0]):
-    """A transient of the whole macro in the bench bridge, one segment after another."""
-    starts = [0.0] + [START + SETTLE + MEASURE + index * (SETTLE + MEASURE) for index in range(len(segments) - 1)]
-    stop = START + SETTLE + MEASURE + (len(segments) - 1) * (SETTLE + MEASURE)
+def core_deck(corner, segment, title, solver=SOLVERS[0]):
+    """The whole macro in the bench bridge, its sources at the first segment; the bench drives the transient."""
     tf_pins = " ".join(f"tf{k}" for k in range(7))
     tr_pins = " ".join(f"tr{k}" for k in range(5))
     lines = [f"* {title}"]
@@ -153,20 +153,16 @@ def core_deck(corner, segments, title, wave_file="fout.txt", solver=SOLVERS[0]):
               f".include {ROOT / 'tb' / 'kb_bridge.sp'}", solver, ""]
     lines += ["* supplies ideal at the pins, ramped up from zero", f"vsup vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
               f"vsupd vddd 0 pwl(0 0 {RAMP:g} {{vddd}})", ""]
-    lines += ["* codes"]
-    lines += code_sources("tf", 7, [segment.tf for segment in segments], starts, corner.vddd)
-    lines += code_sources("tr", 5, [segment.tr for segment in segments], starts, corner.vddd)
-    lines += ["", "* bridge settings"]
-    lines.append(control_source("gam", [segment.gamma for segment in segments], starts))
-    lines.append(control_source("rbs", [segment.r_bridge for segment in segments], starts))
-    lines.append(control_source("rw", [segment.r_wire for segment in segments], starts))
+    lines += ["* codes, changed between readings"]
+    lines += code_sources("tf", 7, segment.tf, corner.vddd)
+    lines += code_sources("tr", 5, segment.tr, corner.vddd)
+    lines += ["", "* bridge settings, changed between readings",
+              f"vgam gam 0 dc {segment.gamma:.9g}", f"vrbs rbs 0 dc {segment.r_bridge:.9g}",
+              f"vrw rw 0 dc {segment.r_wire:.9g}"]
     lines += ["", "xdut vdd 0 vddd exc senp senn rbo fout " + tf_pins + " " + tr_pins + " kb_core",
               "* R_bo's current is read through vrbo, its top at the macro's IBO net",
-              "vrbo rbo rbow 0", "xbridge exc senp senn rbow 0 gam rbs rw kb_bridge", "cfout fout 0 5p", ""]
-    signals = "v(fout) i(vsup) i(vsupd) v(xdut.v1) v(xdut.xopen.ibo) v(rbo) i(vrbo)"
-    lines += [".control", "set num_threads=1", f"save {signals}",
-              f"tran 1n {stop:.6e} 0 5n", f"wrdata {wave_file} {signals}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows_of(len(segments))
+              "vrbo rbo rbow 0", "xbridge exc senp senn rbow 0 gam rbs rw kb_bridge", "cfout fout 0 5p", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 @dataclass
@@ -176,12 +172,14 @@ class Reading:
     idd: float
     vertex: float
     r_bo: float
+    start: float
+    stop: float
 
 
 def vertex_delay(time_axis, fout, v1, level, start, stop):
     """Mean time from each falling FOUT edge, which follows the latch, to the triangle's next vertex."""
     _, falling = waves.crossings(time_axis, fout, level)
-    falling = falling[(falling >= start) & (falling <= stop - 0.2e-6)]
+    falling = falling[(falling >= start) & (falling <= stop)]
     if len(falling) < 2:
         raise BenchError("fewer than two falling output edges in the window")
     delays = []
@@ -193,37 +191,122 @@ def vertex_delay(time_axis, fout, v1, level, start, stop):
     return float(np.mean(delays))
 
 
-def run_core(corner, segments, name):
-    """Simulate the segments and return one Reading for each."""
-    folder = corner.folder / name
-    for solver in SOLVERS:
-        deck, windows = core_deck(corner, segments, f"kitebridge {name} at {corner.name}", solver=solver)
-        wall = time.time()
-        try:
-            spice.run(deck, folder)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{name}: {error}") from None
-        except RuntimeError as error:
-            corner.seconds.append(time.time() - wall)
-            if "timestep too small" not in str(error).lower() or solver == SOLVERS[-1]:
-                raise BenchError(f"{name}: {error}") from None
-            print(f"# {name}: timestep too small with '{solver}', run again with the next setting", flush=True)
-            continue
-        corner.seconds.append(time.time() - wall)
-        break
-    time_axis, values = waves.read_wrdata(folder / "fout.txt", signals=7)
-    readings = []
-    for start, stop in windows:
-        frequency, duty = waves.measure(time_axis, values[:, 0], corner.vdd / 2, start, stop, min_core_periods=1)
+class CoreRun:
+    """One transient of the whole macro at one corner, held open: started once, then read change by change."""
+
+    def __init__(self, corner, name, first, solver, open_session=session.Session):
+        self.corner = corner
+        self.level = corner.vdd / 2
+        horizon = START + MAX_READINGS * (SETTLE + 2 * MAX_CORE_PERIOD)
+        deck = core_deck(corner, first, f"kitebridge {name} at {corner.name}", solver)
+        self.session = open_session(deck, corner.folder / name, SIGNALS, horizon=horizon)
+        self.values = source_values(first, corner.vddd)
+        self.period = 1.0 / trim.F0_TARGET * FOUT_PER_CORE
+        self.readings = 0
+        self.session.advance(START)
+
+    def set(self, segment):
+        """Change the sources that differ; the time to settle that the change needs."""
+        settle = 0.0
+        for source, value in source_values(segment, self.corner.vddd).items():
+            if value != self.values[source]:
+                self.session.alter(source, value)
+                self.values[source] = value
+                settle = max(settle, SETTLE_CODE if source.startswith(("vtf", "vtr")) else SETTLE)
+        return settle
+
+    def read(self, segment):
+        """Set the segment and read the first whole core period that starts SETTLE (SETTLE_CODE after a change of
+        codes) or more after the change."""
+        if self.readings >= MAX_READINGS:
+            raise BenchError(f"a run reads at most {MAX_READINGS} core periods")
+        self.readings += 1
+        now = self.session.now()
+        earliest = now + self.set(segment)
+        target = earliest + 0.75 * self.period
+        for _ in range(ADVANCES):
+            reached = self.session.advance(target)
+            time_axis, values = self.session.waves()
+            edges = waves.edges_after(time_axis, values[:, 0], self.level, earliest)
+            if len(edges) > 2 * FOUT_PER_CORE:
+                return self._reading(time_axis, values, edges[0], edges[2 * FOUT_PER_CORE], edges)
+            if len(edges) >= FOUT_PER_CORE + 1:
+                # two edges of a core period's four: its end lies one more half core period on
+                predicted = edges[0] + (edges[FOUT_PER_CORE] - edges[0]) * 2 * 1.01
+                target = max(predicted, reached + 0.02 * self.period)
+            else:
+                target = reached + 0.25 * self.period
+        raise BenchError(f"no whole core period within {ADVANCES} pauses after {earliest:.4g} s")
+
+    def _reading(self, time_axis, values, start, stop, edges):
+        period = stop - start
+        if period > MAX_CORE_PERIOD:
+            raise BenchError(f"a core period of {period * 1e6:.3f} us, longer than {MAX_CORE_PERIOD * 1e6:g} us")
+        self.period = period
+        duty = waves.duty_between(time_axis, values[:, 0], self.level, start, stop)
         inside = (time_axis >= start) & (time_axis <= stop)
         current = -mean(time_axis[inside], values[inside, 1] + values[inside, 2])
-        vertex = vertex_delay(time_axis, values[:, 0], values[:, 3], corner.vdd / 2, start, stop)
+        vertex = vertex_delay(time_axis, values[:, 0], values[:, 3], self.level, start, stop)
         drop = mean(time_axis[inside], values[inside, 4] - values[inside, 5])
         return_current = mean(time_axis[inside], values[inside, 6])
         if return_current <= 0:
-            raise BenchError(f"{name}: no current flows out of RBO")
-        readings.append(Reading(frequency, duty, current, vertex, drop / return_current))
-    return readings
+            raise BenchError("no current flows out of RBO")
+        return Reading(FOUT_PER_CORE / period, duty, current, vertex, drop / return_current, start, stop)
+
+    def close(self):
+        self.session.close()
+
+
+class Core:
+    """The readings of one part at one corner, on one running circuit.
+
+    Where ngspice stops on a setting, the run starts again with the next one, repeats the segments read so far
+    (their readings stay as they were) and goes on; it says so on the bench's output.
+    """
+
+    def __init__(self, corner, name):
+        self.corner = corner
+        self.name = name
+        self.solver = 0
+        self.run = None
+        self.history = []
+        self.wall = time.time()
+
+    def read(self, segment):
+        while True:
+            try:
+                if self.run is None:
+                    folder = self.name if self.solver == 0 else f"{self.name}.retry{self.solver}"
+                    self.run = CoreRun(self.corner, folder, self.history[0] if self.history else segment,
+                                       SOLVERS[self.solver])
+                    for earlier in self.history:
+                        self.run.read(earlier)
+                reading = self.run.read(segment)
+                self.history.append(segment)
+                return reading
+            except session.SessionError as error:
+                if "stopped at" not in str(error) or self.solver == len(SOLVERS) - 1:
+                    raise BenchError(f"{self.name}: {error}") from None
+                print(f"# {self.name}: timestep too small with '{SOLVERS[self.solver]}'; the run starts again "
+                      f"with the next setting and repeats its {len(self.history)} readings", flush=True)
+                self.run.close()
+                self.run = None
+                self.solver += 1
+
+    def close(self):
+        if self.run is not None:
+            self.run.close()
+            self.run = None
+        self.corner.seconds.append(time.time() - self.wall)
+
+
+def read_all(corner, name, segments):
+    """Read a list of segments on one run."""
+    core = Core(corner, name)
+    try:
+        return [core.read(segment) for segment in segments]
+    finally:
+        core.close()
 
 
 def mean(time_axis, value):
@@ -288,24 +371,14 @@ def is_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
-def bench_trimmed(corner):
-    """The trimmed part: one trim at 27 C and 3.3 V, then one transient at the corner for every step.
+def trim_part(core):
+    """Run the trim procedure on a part whose run is at the tester's conditions; print its codes.
 
-    The trim takes two readings (two transients). Then R_B is set to this part's R_bo at the corner: read in
-    the trim's own run where the corner is the trim's conditions, which keeps a mismatch sample's own R_bo,
-    and from an operating point of kb_rbank elsewhere. One transient at the corner holds gamma 0 with R_B at
-    R_bo (f0 drift, supply current, duty centre), R_B at 1.05 of R_bo (R_B step), R_B at 0.9 and 1.1 (duty slope),
-    gamma -2000 to +2000 ppm (k, nonlinearity) and the 20 Ohm wires at +2000 ppm. A mismatch sample runs
-    the gamma points alone, which carry its rows. f0 after trim is the trim's second reading where the trim
-    kept the code it predicted, and a reading at the final codes otherwise.
-    """
-    sample = is_sample()
-    tester = corner.at_trim_conditions()
-    at_trim = (corner.vdd, corner.temp) == (TRIM_VDD, TRIM_TEMP)
+    Returns the codes, the trim's details and its readings by (TF, TR)."""
     trim_readings = {}
 
     def read(tf, tr):
-        reading = run_core(tester, [Segment(tf, tr)], f"trim{len(trim_readings) + 1}")[0]
+        reading = core.read(Segment(tf, tr))
         trim_readings[(tf, tr)] = reading
         return reading.frequency, reading.duty
 
@@ -313,29 +386,65 @@ def bench_trimmed(corner):
     emit("tf_code", tf)
     emit("tr_code", tr)
     emit("tf_predicted", details["tf_predicted"])
-    if at_trim:
-        r_bo = trim_readings[(details["tf_predicted"], tr)].r_bo
-    else:
-        r_bo = rbo_value(corner, tr)
-    emit("rbo_ohm", r_bo)
+    return tf, tr, details, trim_readings
 
-    f0 = trim_readings.get((tf, tr))
-    segments = {}
-    if f0 is None and at_trim:
-        segments["f0"] = Segment(tf, tr)
-    segments["centre"] = Segment(tf, tr, 0.0, r_bo)
-    if not sample:
-        for ratio in (RB_STEP,) + RB_RATIOS:
-            if ratio != 1.0:
-                segments[f"rb{ratio:g}"] = Segment(tf, tr, 0.0, ratio * r_bo)
-    for gamma in GAMMAS:
-        if gamma != 0.0:
-            segments[f"gamma{gamma * 1e6:+.0f}"] = Segment(tf, tr, gamma, r_bo)
-    if not sample:
-        segments["wire20"] = Segment(tf, tr, GAMMAS[-1], r_bo, 20.0)
-    readings = dict(zip(segments, run_core(corner, list(segments.values()), "corner")))
-    if f0 is None:
-        f0 = readings["f0"] if at_trim else run_core(tester, [Segment(tf, tr)], "f0")[0]
+
+def f0_after_trim(core, tf, tr, trim_readings):
+    """f0 at the final codes: the trim's second reading where the trim kept the code it predicted, and one
+    more reading on the same run otherwise."""
+    return trim_readings.get((tf, tr)) or core.read(Segment(tf, tr))
+
+
+def bench_trimcodes(corner):
+    """The trim alone, at the corner's process and sample, with f0 at the final codes (27 C, 3.3 V)."""
+    core = Core(corner.at_trim_conditions(), "trim")
+    try:
+        tf, tr, _, trim_readings = trim_part(core)
+        f0 = f0_after_trim(core, tf, tr, trim_readings)
+    finally:
+        core.close()
+    emit("f0_err_pct", 100 * (f0.frequency / trim.F0_TARGET - 1))
+
+
+def bench_trimmed(corner):
+    """The trimmed part: the trim at 27 C and 3.3 V, then every step at the corner, each on one running circuit.
+
+    The trim reads the part twice (and a third time where its second reading moved the code) on one run at the
+    tester's conditions. Then R_B is set to this part's R_bo at the corner: read in the trim's own run where the
+    corner is the trim's conditions, which keeps a mismatch sample's own R_bo, and from an operating point of
+    kb_rbank elsewhere. At the trim's conditions the same run goes on; elsewhere one new run at the corner
+    starts. It reads gamma 0 with R_B at R_bo (f0 drift, supply current, duty centre), R_B at 1.05 of R_bo (R_B
+    step), R_B at 0.9 and 1.1 (duty slope), gamma -2000 to +2000 ppm (k, nonlinearity) and the 20 Ohm wires at
+    +2000 ppm. A mismatch sample reads the gamma points alone, which carry its rows.
+    """
+    sample = is_sample()
+    tester = corner.at_trim_conditions()
+    at_trim = (corner.vdd, corner.temp) == (TRIM_VDD, TRIM_TEMP)
+    core = Core(tester, "part" if at_trim else "trim")
+    try:
+        tf, tr, details, trim_readings = trim_part(core)
+        f0 = f0_after_trim(core, tf, tr, trim_readings)
+        if at_trim:
+            r_bo = trim_readings[(details["tf_predicted"], tr)].r_bo
+        else:
+            core.close()
+            r_bo = rbo_value(corner, tr)
+            core = Core(corner, "corner")
+        emit("rbo_ohm", r_bo)
+
+        segments = {"centre": Segment(tf, tr, 0.0, r_bo)}
+        if not sample:
+            for ratio in (RB_STEP,) + RB_RATIOS:
+                if ratio != 1.0:
+                    segments[f"rb{ratio:g}"] = Segment(tf, tr, 0.0, ratio * r_bo)
+        for gamma in GAMMAS:
+            if gamma != 0.0:
+                segments[f"gamma{gamma * 1e6:+.0f}"] = Segment(tf, tr, gamma, r_bo)
+        if not sample:
+            segments["wire20"] = Segment(tf, tr, GAMMAS[-1], r_bo, 20.0)
+        readings = {name: core.read(segment) for name, segment in segments.items()}
+    finally:
+        core.close()
 
     centre = readings["centre"]
     emit("f0_err_pct", 100 * (f0.frequency / trim.F0_TARGET - 1))
@@ -356,36 +465,34 @@ def bench_trimmed(corner):
     emit("wire_df_pct", 100 * (readings["wire20"].frequency / readings["gamma+2000"].frequency - 1))
 
 
+# untrimmed mid-scale codes of the function rows
+FUNCTION_TF = 64
+FUNCTION_TR = 16
+
+
+def bench_function(corner):
+    """The main function untrimmed at mid-scale codes: gamma 0, gamma +2000 ppm, then R_B 1.050 kOhm."""
+    zero, gamma, r_step = read_all(corner, "function", [Segment(FUNCTION_TF, FUNCTION_TR),
+                                                         Segment(FUNCTION_TF, FUNCTION_TR, 2000e-6),
+                                                         Segment(FUNCTION_TF, FUNCTION_TR, 0.0, 1050.0)])
+    df = gamma.frequency / zero.frequency - 1
+    dd = 100 * (r_step.duty - zero.duty)
+    emit("f0_khz", zero.frequency / 1e3)
+    emit("duty_pct", 100 * zero.duty)
+    emit("df_pct", 100 * df)
+    emit("dd_pts", dd)
+    emit("transfer_err_pct", transfer_error(df, dd))
+
+
 def bench_demo(corner):
     """The main job at one corner, untrimmed mid-scale codes: f and duty against gamma and R_B."""
-    segments = [Segment(64, 16, gamma) for gamma in (-2000e-6, 0.0, 2000e-6)]
-    segments += [Segment(64, 16, 0.0, r_bridge) for r_bridge in (950.0, 1050.0)]
-    readings = run_core(corner, segments, "demo")
+    segments = [Segment(FUNCTION_TF, FUNCTION_TR, gamma) for gamma in (-2000e-6, 0.0, 2000e-6)]
+    segments += [Segment(FUNCTION_TF, FUNCTION_TR, 0.0, r_bridge) for r_bridge in (950.0, 1050.0)]
+    readings = read_all(corner, "demo", segments)
     print(f"{'gamma_ppm':>10} {'R_B_ohm':>8} {'f_kHz':>10} {'duty_pct':>9}")
     for segment, reading in zip(segments, readings):
         print(f"{segment.gamma * 1e6:10.0f} {segment.r_bridge:8.1f} {reading.frequency / 1e3:10.3f} "
               f"{100 * reading.duty:9.3f}")
-
-
-def windows_of(count):
-    """Measuring windows of `count` segments laid out as core_deck lays them."""
-    return [(START + SETTLE + index * (SETTLE + MEASURE), START + SETTLE + MEASURE + index * (SETTLE + MEASURE))
-            for index in range(count)]
-
-
-def post_function():
-    """Figures of tb/function.sp from its wave: gamma 0, gamma +2000 ppm, then R_B 1.050 kOhm."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    time_axis, values = waves.read_wrdata(folder / "fout.txt", signals=3)
-    readings = [waves.measure(time_axis, values[:, 0], vdd / 2, start, stop, min_core_periods=1)
-                for start, stop in windows_of(3)]
-    (f_zero, d_zero), (f_gamma, _), (_, d_rb) = readings
-    emit("f0_khz", f_zero / 1e3)
-    emit("duty_pct", 100 * d_zero)
-    emit("df_pct", 100 * (f_gamma / f_zero - 1))
-    emit("dd_pts", 100 * (d_rb - d_zero))
-    emit("transfer_err_pct", transfer_error(f_gamma / f_zero - 1, 100 * (d_rb - d_zero)))
 
 
 def settle_time(rising, tolerance=0.01, final_periods=2):
@@ -408,9 +515,9 @@ def post_startup():
     emit("settle_us", settle_time(rising) * 1e6)
 
 
-POSTS = {"function-post": post_function, "startup-post": post_startup}
+POSTS = {"startup-post": post_startup}
 
-BENCHES = {"trimmed": bench_trimmed, "demo": bench_demo}
+BENCHES = {"trimmed": bench_trimmed, "function": bench_function, "trimcodes": bench_trimcodes, "demo": bench_demo}
 
 
 def main(argv=None):
@@ -443,7 +550,7 @@ def main(argv=None):
     except (BenchError, waves.WaveError, trim.TrimError) as error:
         print(f"error: {args.bench} at {corner.name}: {error}", file=sys.stderr)
         return 1
-    print(f"# {args.bench} at {corner.name}: {len(corner.seconds)} transients, "
+    print(f"# {args.bench} at {corner.name}: {len(corner.seconds)} runs, "
           f"{sum(corner.seconds):.0f} s of ngspice, {time.time() - started:.0f} s in all", flush=True)
     return 0
 

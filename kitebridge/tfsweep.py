@@ -1,7 +1,7 @@
 """The f0 array over all 128 TF codes: python3 -m kitebridge.tfsweep [--process tt ss ff].
 
 I_ref of kb_igen is read at each code at 27 C and 3.3 V. R_ref is VDD / (2 I_ref), and the table gives the
-array's range against code 54, its largest step and its DNL against the end-point line.
+array's range against the reset code, its largest step and its DNL against the end-point line.
 """
 
 import argparse
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kitebridge import spice
+from kitebridge import spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
@@ -55,12 +55,12 @@ def sweep(process, folder):
 
 
 def summary(r_ref):
-    """Range against code 54, largest step in % of its lower value, and DNL in LSB against the end-point line."""
+    """Range against the reset code, largest step in % of its lower value, and DNL in LSB against the end-point line."""
     steps = np.diff(r_ref)
     lsb = (r_ref[-1] - r_ref[0]) / (CODES - 1)
     return {
-        "low": r_ref[0] / r_ref[54],
-        "high": r_ref[-1] / r_ref[54],
+        "low": r_ref[0] / r_ref[trim.TF_RESET],
+        "high": r_ref[-1] / r_ref[trim.TF_RESET],
         "step_max_pct": float(np.max(steps / r_ref[:-1]) * 100),
         "dnl_lsb": float(np.max(np.abs(steps / lsb - 1))),
         "monotonic": bool(np.all(steps > 0)),
@@ -73,7 +73,7 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/tfsweep")
     args = parser.parse_args(argv)
     print("# kb_igen schematic, 27 C, 3.3 V, all 128 TF codes")
-    print("process  R(0)/R(54)  R(127)/R(54)  step_max_%  DNL_LSB  monotonic")
+    print(f"process  R(0)/R({trim.TF_RESET})  R(127)/R({trim.TF_RESET})  step_max_%  DNL_LSB  monotonic")
     for process in args.process:
         result = summary(sweep(process, args.folder))
         print(f"{process:7}  {result['low']:10.4f}  {result['high']:12.4f}  {result['step_max_pct']:10.3f}  "

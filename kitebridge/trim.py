@@ -2,18 +2,18 @@
 
 The tester reads a 1 kOhm reference bridge at 27 C and 3.3 V. The duty read at TR 16 gives R_bo(16), and
 TR is set to the code whose R_bo lies nearest 1 kOhm. The frequency read in the same run at the reset code
-TF 54 predicts the TF code from the array's linear law. A second reading, at the final TR and that
+TF 58 predicts the TF code from the array's linear law. A second reading, at the final TR and that
 predicted code, corrects the last few steps, so neither the change of TR nor the period's departure from
 a straight line in R_ref (the DA1 offset term grows with R_ref) reaches the result.
 """
 
 TF_CODES = 128
 TR_CODES = 31 + 1
-TF_RESET = 54
+TF_RESET = 58
 TR_REFERENCE = 16
 
 # R_ref(code) = R0 (1 + TF_STEP code)
-TF_STEP = 0.0041
+TF_STEP = 0.0046
 
 # R_bo(code) = 1 / (G_lsb (RBO_MAIN + code)), the main resistor counted in leg steps
 RBO_MAIN = 109.2

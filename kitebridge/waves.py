@@ -89,3 +89,27 @@ def measure_file(path, level, start, stop, column=0, signals=1):
     """measure() on one signal of a wrdata file."""
     time, values = read_wrdata(path, signals)
     return measure(time, values[:, column], level, start, stop)
+
+
+def edges_after(time, value, level, earliest):
+    """Times of every crossing of level, up or down, at or after earliest, in order."""
+    rising, falling = crossings(time, value, level)
+    edges = np.sort(np.concatenate([rising, falling]))
+    return edges[edges >= earliest]
+
+
+def duty_between(time, value, level, start, stop):
+    """Share of the time from start to stop, two crossings of level, that value spends above it.
+
+    start and stop are taken as crossings themselves; the crossings between them must alternate."""
+    if stop <= start:
+        raise WaveError("the window is empty")
+    rising, falling = crossings(time, value, level)
+    edges = sorted([(edge, True) for edge in rising] + [(edge, False) for edge in falling])
+    inside = [(edge, up) for edge, up in edges if start - 1e-15 <= edge <= stop + 1e-15]
+    if len(inside) < 3:
+        raise WaveError(f"fewer than three crossings between {start:.6g} and {stop:.6g} s")
+    if any(a[1] == b[1] for a, b in zip(inside, inside[1:])):
+        raise WaveError("the crossings in the window do not alternate")
+    high = sum(b[0] - a[0] for a, b in zip(inside, inside[1:]) if a[1])
+    return high / (stop - start)

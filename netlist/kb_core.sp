@@ -26,7 +26,7 @@ XIGEN VDD VSS EXC IBO INT VT PH PHB GA GM TFH0 TFH1 TFH2 TFH3 TFH4 TFH5 TFH6 TFH
 XRBANK IBO RBO G1A G1B G2A G2B TRH0 TRH1 TRH2 TRH3 TRH4 TRHB0 TRHB1 TRHB2 TRHB3 TRHB4 VDD VSS kb_rbank
 
 * DA1 on the bridge outputs, DA2 on the bridge top against R_bo
-XDA1 VDD VSS SENP SENN CK CKB G1A G1B INT IBDA1 LA1 LB1 kb_da nout=1
+XDA1 VDD VSS SENP SENN CK CKB G1A G1B INT IBDA1 LA1 LB1 kb_da1
 XDA2 VDD VSS EXC IBO CK CKB G2A G2B VT IBDA2 LA2 LB2 kb_da nout=1.05
 
 * integrator and window
@@ -40,7 +40,8 @@ XC3 VDD VSS V1 VT V2 IBC3 kb_cmp
 * latch, phases and EX-OR
 XLOGIC VDD VSS SET RST V2 CK CKB PH PHB FOUT kb_logic
 
-* estimated wire loads between blocks, 0.1 fF/um of routing at the expected lengths
+* estimated wire loads between blocks, 0.1 fF/um of routing at the expected lengths; the GA-GM loop
+* lies inside the drawn kb_igen, whose extraction carries it
 CW_INT INT VSS 40f
 CW_V1 V1 VSS 60f
 CW_VT VT VSS 40f
@@ -61,7 +62,6 @@ CW_CK CK VSS 40f
 CW_CKB CKB VSS 40f
 CW_PH PH VSS 20f
 CW_PHB PHB VSS 20f
-CW_GA GA VSS 10f
 CW_IBDA1 IBDA1 VSS 20f
 CW_IBDA2 IBDA2 VSS 20f
 CW_IBINT IBINT VSS 20f

@@ -27,8 +27,9 @@ XMT TAIL NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * 40 uA, gm/ID 10: second pole above 4 MHz
 XM6 GA X VDD VDD sg13_hv_pmos w=80u l=1u ng=8
 XM7 GA NB VSS VSS sg13_hv_nmos w=80u l=4u ng=8
-XRZ X CZ VSS rppd w=1u l=19.000u b=0
-* 5 pF, loop crossover 0.5 MHz at 69 deg
+* 15 kOhm puts the zero near 2.5 MHz: the drawn mirror gates and their wiring cost 9 degrees
+XRZ X CZ VSS rppd w=1u l=57.400u b=0
+* 5 pF, loop crossover 0.5 MHz
 XCC CZ GA cap_cmim w=58u l=58u
 
 * PMOS mirror, 2 uA per 2.2 um finger, L 7 um, gm/ID about 3
@@ -69,80 +70,83 @@ XMSZ IZ PH NSC VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMSD DUMP PHB NSC VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMFD VDD VDG DUMP VSS sg13_hv_nmos w=4u l=1u ng=1
 
-* R_ref, built on a 906 Ohm unit (w 2u, l 6.74u, 8 LSB). Segments of 1, 2 and 4 LSB are parallel units drawn
+* R_ref, built on a 967 Ohm unit (w 2u, l 7.328u, 8 LSB). Segments of 1, 2 and 4 LSB are parallel units drawn
 * as one wider resistor, longer ones are series units drawn as one resistor of the same value.
 * segment 0 (1 LSB) at the rail end; switch on-resistance 2 % of its segment at its node voltage
-XRRAS0P0 RA0 VSS VSS rppd w=16u l=6.740u b=0
+XRRAS0P0 RA0 VSS VSS rppd w=16u l=7.328u b=0
 XMRAW0 RA0 TFB0 VSS VSS sg13_hv_nmos w=618u l=0.45u ng=62
 * segment 1 (2 LSB)
-XRRAS1P0 RA1 RA0 VSS rppd w=8u l=6.740u b=0
+XRRAS1P0 RA1 RA0 VSS rppd w=8u l=7.328u b=0
 XMRAW1 RA1 TFB1 RA0 VSS sg13_hv_nmos w=309u l=0.45u ng=31
 * segment 2 (4 LSB)
-XRRAS2P0 RA2 RA1 VSS rppd w=4u l=6.740u b=0
+XRRAS2P0 RA2 RA1 VSS rppd w=4u l=7.328u b=0
 XMRAW2 RA2 TFB2 RA1 VSS sg13_hv_nmos w=155u l=0.45u ng=16
 * segment 3 (8 LSB)
-XRRAS3U0 RA3 RA2 VSS rppd w=2u l=6.740u b=0
+XRRAS3U0 RA3 RA2 VSS rppd w=2u l=7.328u b=0
 XMRAW3 RA3 TFB3 RA2 VSS sg13_hv_nmos w=78u l=0.45u ng=8
 * segment 4 (16 LSB)
-XRRAS4U0 RA4 RA3 VSS rppd w=2u l=13.750u b=0
+XRRAS4U0 RA4 RA3 VSS rppd w=2u l=14.926u b=0
 XMRAW4 RA4 TFB4 RA3 VSS sg13_hv_nmos w=39u l=0.45u ng=4
 * segment 5 (32 LSB)
-XRRAS5U0 RA5 RA4 VSS rppd w=2u l=27.770u b=0
+XRRAS5U0 RA5 RA4 VSS rppd w=2u l=30.130u b=0
 XMRAW5 RA5 TFB5 RA4 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * segment 6 (64 LSB)
-XRRAS6U0 RA6 RA5 VSS rppd w=2u l=55.810u b=0
+XRRAS6U0 RA6 RA5 VSS rppd w=2u l=60.515u b=0
 XMRAW6 RA6 TFB6 RA5 VSS sg13_hv_nmos w=10.4u l=0.45u ng=1
-* fixed part, 29.5 units, R(code) = 27.0k (1 + 0.0041 code) at tt
-XRRAF0 RA6 RAF29 VSS rppd w=2u l=203.021u b=0
-XRRAH0 VR RAF29 VSS rppd w=4u l=6.740u b=0
+* fixed part: R(code) = 26.23k (1 + 0.0046 code) at tt, 0.789 to 1.251 of R(58), so the
+* corners and DA1's offset spread at 3 sigma trim with codes to spare at both ends
+XRRAF0 RA6 RAF29 VSS rppd w=2u l=196.790u b=0
+XRRAH0 VR RAF29 VSS rppd w=4u l=7.328u b=0
 * V_T divider, lower copy
 * segment 0 (1 LSB) at the rail end; switch on-resistance 2 % of its segment at its node voltage
-XRRLS0P0 RL0 VSS VSS rppd w=16u l=6.740u b=0
+XRRLS0P0 RL0 VSS VSS rppd w=16u l=7.328u b=0
 XMRLW0 RL0 TFB0 VSS VSS sg13_hv_nmos w=618u l=0.45u ng=62
 * segment 1 (2 LSB)
-XRRLS1P0 RL1 RL0 VSS rppd w=8u l=6.740u b=0
+XRRLS1P0 RL1 RL0 VSS rppd w=8u l=7.328u b=0
 XMRLW1 RL1 TFB1 RL0 VSS sg13_hv_nmos w=309u l=0.45u ng=31
 * segment 2 (4 LSB)
-XRRLS2P0 RL2 RL1 VSS rppd w=4u l=6.740u b=0
+XRRLS2P0 RL2 RL1 VSS rppd w=4u l=7.328u b=0
 XMRLW2 RL2 TFB2 RL1 VSS sg13_hv_nmos w=155u l=0.45u ng=16
 * segment 3 (8 LSB)
-XRRLS3U0 RL3 RL2 VSS rppd w=2u l=6.740u b=0
+XRRLS3U0 RL3 RL2 VSS rppd w=2u l=7.328u b=0
 XMRLW3 RL3 TFB3 RL2 VSS sg13_hv_nmos w=78u l=0.45u ng=8
 * segment 4 (16 LSB)
-XRRLS4U0 RL4 RL3 VSS rppd w=2u l=13.750u b=0
+XRRLS4U0 RL4 RL3 VSS rppd w=2u l=14.926u b=0
 XMRLW4 RL4 TFB4 RL3 VSS sg13_hv_nmos w=39u l=0.45u ng=4
 * segment 5 (32 LSB)
-XRRLS5U0 RL5 RL4 VSS rppd w=2u l=27.770u b=0
+XRRLS5U0 RL5 RL4 VSS rppd w=2u l=30.130u b=0
 XMRLW5 RL5 TFB5 RL4 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * segment 6 (64 LSB)
-XRRLS6U0 RL6 RL5 VSS rppd w=2u l=55.810u b=0
+XRRLS6U0 RL6 RL5 VSS rppd w=2u l=60.515u b=0
 XMRLW6 RL6 TFB6 RL5 VSS sg13_hv_nmos w=10.4u l=0.45u ng=1
-* fixed part, 29.5 units, R(code) = 27.0k (1 + 0.0041 code) at tt
-XRRLF0 RL6 RLF29 VSS rppd w=2u l=203.021u b=0
-XRRLH0 VT RLF29 VSS rppd w=4u l=6.740u b=0
+* fixed part: R(code) = 26.23k (1 + 0.0046 code) at tt, 0.789 to 1.251 of R(58), so the
+* corners and DA1's offset spread at 3 sigma trim with codes to spare at both ends
+XRRLF0 RL6 RLF29 VSS rppd w=2u l=196.790u b=0
+XRRLH0 VT RLF29 VSS rppd w=4u l=7.328u b=0
 * V_T divider, upper copy, PMOS switches at the VDD end
 * segment 0 (1 LSB) at the rail end; switch on-resistance 2 % of its segment at its node voltage
-XRRUS0P0 RU0 VDD VSS rppd w=16u l=6.740u b=0
+XRRUS0P0 RU0 VDD VSS rppd w=16u l=7.328u b=0
 XMRUW0 RU0 TF0 VDD VDD sg13_hv_pmos w=2350u l=0.45u ng=235
 * segment 1 (2 LSB)
-XRRUS1P0 RU1 RU0 VSS rppd w=8u l=6.740u b=0
+XRRUS1P0 RU1 RU0 VSS rppd w=8u l=7.328u b=0
 XMRUW1 RU1 TF1 RU0 VDD sg13_hv_pmos w=1175u l=0.45u ng=118
 * segment 2 (4 LSB)
-XRRUS2P0 RU2 RU1 VSS rppd w=4u l=6.740u b=0
+XRRUS2P0 RU2 RU1 VSS rppd w=4u l=7.328u b=0
 XMRUW2 RU2 TF2 RU1 VDD sg13_hv_pmos w=594u l=0.45u ng=59
 * segment 3 (8 LSB)
-XRRUS3U0 RU3 RU2 VSS rppd w=2u l=6.740u b=0
+XRRUS3U0 RU3 RU2 VSS rppd w=2u l=7.328u b=0
 XMRUW3 RU3 TF3 RU2 VDD sg13_hv_pmos w=300u l=0.45u ng=30
 * segment 4 (16 LSB)
-XRRUS4U0 RU4 RU3 VSS rppd w=2u l=13.750u b=0
+XRRUS4U0 RU4 RU3 VSS rppd w=2u l=14.926u b=0
 XMRUW4 RU4 TF4 RU3 VDD sg13_hv_pmos w=154u l=0.45u ng=15
 * segment 5 (32 LSB)
-XRRUS5U0 RU5 RU4 VSS rppd w=2u l=27.770u b=0
+XRRUS5U0 RU5 RU4 VSS rppd w=2u l=30.130u b=0
 XMRUW5 RU5 TF5 RU4 VDD sg13_hv_pmos w=80u l=0.45u ng=8
 * segment 6 (64 LSB)
-XRRUS6U0 RU6 RU5 VSS rppd w=2u l=55.810u b=0
+XRRUS6U0 RU6 RU5 VSS rppd w=2u l=60.515u b=0
 XMRUW6 RU6 TF6 RU5 VDD sg13_hv_pmos w=43.3u l=0.45u ng=4
-* fixed part, 29.5 units, R(code) = 27.0k (1 + 0.0041 code) at tt
-XRRUF0 RU6 RUF29 VSS rppd w=2u l=203.021u b=0
-XRRUH0 VT RUF29 VSS rppd w=4u l=6.740u b=0
+* fixed part: R(code) = 26.23k (1 + 0.0046 code) at tt, 0.789 to 1.251 of R(58), so the
+* corners and DA1's offset spread at 3 sigma trim with codes to spare at both ends
+XRRUF0 RU6 RUF29 VSS rppd w=2u l=196.790u b=0
+XRRUH0 VT RUF29 VSS rppd w=4u l=7.328u b=0
 .ends kb_igen

@@ -1,7 +1,7 @@
-* kb_igen operating point at TF 54
+* kb_igen operating point at TF 58
 .include ../netlist/kb_igen.sp
 
-.param code=54
+.param code=58
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}

@@ -6,18 +6,18 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 xig vdd 0 exc ibo iz vt ph phb ga ga tf0 tf1 tf2 tf3 tf4 tf5 tf6 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6
 + ibda1 ibda2 ibint ibc1 ibc2 ibc3 kb_igen
 
-* TF 54 through 1 kOhm, levels follow the supply
+* TF 58 through 1 kOhm, levels follow the supply
 rt0 tf0 0 1k
 rt1 tf1 vdd 1k
-rt2 tf2 vdd 1k
-rt3 tf3 0 1k
+rt2 tf2 0 1k
+rt3 tf3 vdd 1k
 rt4 tf4 vdd 1k
 rt5 tf5 vdd 1k
 rt6 tf6 0 1k
 rn0 tfb0 vdd 1k
 rn1 tfb1 0 1k
-rn2 tfb2 0 1k
-rn3 tfb3 vdd 1k
+rn2 tfb2 vdd 1k
+rn3 tfb3 0 1k
 rn4 tfb4 0 1k
 rn5 tfb5 0 1k
 rn6 tfb6 vdd 1k

@@ -1,7 +1,7 @@
 * kb_igen reference current against the TF code
 .include ../netlist/kb_igen.sp
 
-.param code=54
+.param code=58
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -97,14 +97,14 @@ meas tran iref_32 avg iref from=8u to=9.9u
 let iref_c32_ua = iref_32*1e6
 print iref_c32_ua
 set keep32 = $&iref_32
-alterparam code=54
+alterparam code=58
 reset
 tran 20n 10u
 let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
-meas tran iref_54 avg iref from=8u to=9.9u
-let iref_c54_ua = iref_54*1e6
-print iref_c54_ua
-set keep54 = $&iref_54
+meas tran iref_58 avg iref from=8u to=9.9u
+let iref_c58_ua = iref_58*1e6
+print iref_c58_ua
+set keep58 = $&iref_58
 alterparam code=64
 reset
 tran 20n 10u

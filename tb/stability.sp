@@ -4,27 +4,32 @@
 .include ../netlist/kb_igen.sp
 .include ../netlist/kb_integ.sp
 .include ../netlist/kb_da.sp
+.include ../netlist/kb_da1.sp
 .include ../netlist/kb_cmp.sp
+
+* 1 TOhm from every node to ground (1 pA, nothing at the frequencies read): without it the operating point failed
+* at ss_cold once the second comparator loaded the integrator's fixture, through gmin and source stepping
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 .param vac=1 iac=0
 
-* current generator, opened between GA and GM, TF 54, bridge and R_bo as loads
+* current generator, opened between GA and GM, TF 58, bridge and R_bo as loads
 xig vdd 0 exc ibo iz vt ph phb ga gm tf0 tf1 tf2 tf3 tf4 tf5 tf6 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6
 + ibda1 ibda2 ibint ibc1 ibc2 ibc3 kb_igen
 vpig gm ga dc 0 ac {vac}
 ipig 0 gm dc 0 ac {iac}
 rt0 tf0 0 1k
 rt1 tf1 vdd 1k
-rt2 tf2 vdd 1k
-rt3 tf3 0 1k
+rt2 tf2 0 1k
+rt3 tf3 vdd 1k
 rt4 tf4 vdd 1k
 rt5 tf5 vdd 1k
 rt6 tf6 0 1k
 rn0 tfb0 vdd 1k
 rn1 tfb1 0 1k
-rn2 tfb2 0 1k
-rn3 tfb3 vdd 1k
+rn2 tfb2 vdd 1k
+rn3 tfb3 0 1k
 rn4 tfb4 0 1k
 rn5 tfb5 0 1k
 rn6 tfb6 vdd 1k
@@ -72,7 +77,7 @@ xrg1 ga1 gb1 0 rppd w=2u l=7.42u b=0
 vo1 out10 0 {vdd/2}
 ro1 out1 out10 1k
 co1 out1 0 1p
-xda1 vdd 0 inp1 inn1 ck ckb ga1 gb1 out1 ib1 la1 lb1 kb_da nout=1
+xda1 vdd 0 inp1 inn1 ck ckb ga1 gb1 out1 ib1 la1 lb1 kb_da1
 vpda1 la1 lb1 dc 0 ac {vac}
 ipda1 0 lb1 dc 0 ac {iac}
 

@@ -1,5 +1,3 @@
-import re
-
 import numpy as np
 import pytest
 
@@ -73,29 +71,14 @@ def test_vertex_delay_of_a_known_triangle():
     assert delay == pytest.approx(6e-9, abs=0.05e-9)
 
 
-def test_steps_hold_each_value_until_its_edge():
-    text = bench.steps([0.0, 1.2, 0.0], [0.0, 5e-6, 9e-6], 1e-9)
-    assert text == ("pwl(0 0 5.000000e-06 0 5.001000e-06 1.2 9.000000e-06 1.2 9.001000e-06 0)")
-
-
 def test_code_bits_follow_the_code():
-    lines = bench.code_sources("tf", 7, [54, 96], [0.0, 5e-6], 1.2)
-    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
     # 54 = 0110110, 96 = 1100000
-    assert sources["vtf1"].endswith("pwl(0 1.2 5.000000e-06 1.2 5.001000e-06 0)")
-    assert sources["vtf6"].endswith("pwl(0 0 5.000000e-06 0 5.001000e-06 1.2)")
-    assert sources["vtf5"].endswith("pwl(0 1.2 5.000000e-06 1.2 5.001000e-06 1.2)")
-
-
-def test_function_deck_steps_between_the_windows():
-    deck = (bench.ROOT / "tb" / "function.sp").read_text()
-    windows = bench.windows_of(3)
-    gamma_step = float(re.search(r"^vgam gam 0 pwl\(0 0 ([0-9.]+)u", deck, re.M).group(1)) * 1e-6
-    rb_step = float(re.search(r"^vrbs rbs 0 pwl\(0 1000 ([0-9.]+)u", deck, re.M).group(1)) * 1e-6
-    stop = float(re.search(r"^tran 1n ([0-9.]+)u", deck, re.M).group(1)) * 1e-6
-    assert windows[0][1] - 1e-12 <= gamma_step < windows[1][0]
-    assert windows[1][1] - 1e-12 <= rb_step < windows[2][0]
-    assert stop == pytest.approx(windows[2][1])
+    values = bench.source_values(bench.Segment(54, 16, 1e-3, 990.0, 20.0), 1.2)
+    assert [values[f"vtf{bit}"] for bit in range(7)] == [0, 1.2, 1.2, 0, 1.2, 1.2, 0]
+    assert [values[f"vtr{bit}"] for bit in range(5)] == [0, 0, 0, 0, 1.2]
+    assert (values["vgam"], values["vrbs"], values["vrw"]) == (1e-3, 990.0, 20.0)
+    lines = bench.code_sources("tf", 7, 96, 1.2)
+    assert lines[5] == "vtf5 tf5 0 dc 1.2" and lines[4] == "vtf4 tf4 0 dc 0"
 
 
 def test_a_sample_is_told_by_its_seed(monkeypatch):

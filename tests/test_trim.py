@@ -14,7 +14,7 @@ class SyntheticPart:
         self.readings = []
 
     def r_ref(self, tf):
-        return (1 + trim.TF_STEP * tf) / (1 + trim.TF_STEP * 54)
+        return (1 + trim.TF_STEP * tf) / (1 + trim.TF_STEP * trim.TF_RESET)
 
     def r_bo(self, tr):
         return 1000.0 * self.rbo_scale * (trim.RBO_MAIN + 15) / (trim.RBO_MAIN + tr)
@@ -23,7 +23,7 @@ class SyntheticPart:
         r = self.r_ref(tf)
         # rho = I_os / I_0 grows with R_ref and falls as R_G1 (one R_bo unit) rises
         rho = self.rho * r * 1000.0 / self.r_bo(tr)
-        # loop delay lengthens every output period by 2 t_d; a typical part runs at 1 MHz at TF 54
+        # loop delay lengthens every output period by 2 t_d; a typical part runs at 1 MHz at the reset code
         base = (1e-6 - 2 * self.delay) / 1.0101
         return base * self.rc_scale * r * (1 + rho**2) + 2 * self.delay
 
@@ -45,7 +45,7 @@ def test_f0_within_limit_after_trim(rc_scale, rbo_scale):
 
 def test_slow_part_with_offset_term():
     # a slow part near code 2 with rho 0.1: a straight line through TF 32 and 96 would miss by 0.135%
-    part = SyntheticPart(rc_scale=1.1 * 1.1, rho=0.1)
+    part = SyntheticPart(rc_scale=1.26, rho=0.1)
     tf, tr, _ = trim.trim(part.read)
     f0 = 1.0 / part.period(tf, tr)
     assert tf <= 4
@@ -65,7 +65,7 @@ def test_rbo_code_direction():
 
 
 def test_tf_code_direction_and_size():
-    # a part 10% fast at TF 54 needs R_ref 10% longer: about 10% / 0.41% more steps from 1/0.0041 + 54
+    # a part 10% fast at TF 54 needs R_ref 10% longer: about 10% / 0.46% more steps from 1/0.0046 + 54
     code = trim.tf_from_reading(1.1e6, 54)
     assert code == pytest.approx(54 + 0.1 * (1 / trim.TF_STEP + 54), rel=1e-9)
     assert trim.tf_from_reading(0.9e6, 54) < 54

@@ -89,3 +89,20 @@ def test_garbled_file_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_one_core_period_from_any_edge():
+    # a window of four crossings from a falling edge holds one core period and gives the same duty
+    periods = [0.98e-6, 1.02e-6] * 4
+    time, value = square(periods, 0.43)
+    edges = waves.edges_after(time, value, VDD / 2, 2.0e-6)
+    for first in (0, 1):
+        start, stop = edges[first], edges[first + 4]
+        assert stop - start == pytest.approx(2.0e-6, rel=1e-3)
+        assert waves.duty_between(time, value, VDD / 2, start, stop) == pytest.approx(0.43, abs=1e-3)
+
+
+def test_duty_refuses_a_window_without_crossings():
+    time, value = square([1e-6] * 4, 0.5)
+    with pytest.raises(waves.WaveError):
+        waves.duty_between(time, value, VDD / 2, 0.51e-6, 0.52e-6)

@@ -107,7 +107,7 @@ sweeps that CI does not, and records their output in doc/runs/.
 
 The project needs the `signoff` command, the project's sign-off tool, which judges every bench against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. It also needs ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT.
+everything that failed is on the pending list. It also needs ngspice 45 with its shared library (libngspice), KLayout, Magic, Netgen and the IHP SG13G2 kit under $PDK_ROOT.
 .ci/run installs the Python packages (numpy, scipy and pytest) and runs `make test`.
 
 ## Layout of the repository
