@@ -43,47 +43,48 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 | SENP, SENN | analog in | bridge outputs, no current |
 | RBO | analog | bottom of the on-chip R_bo, taken to the bridge bottom |
 | FOUT | digital out | output wave at VDD levels, up to 5 pF |
-| TF<6:0> | digital in | f0 trim code, reset value 54 |
+| TF<6:0> | digital in | f0 trim code, reset value 58 |
 | TR<4:0> | digital in | R_bo trim code, reset value 16 |
 
 ## Results
 
-All figures come from schematic simulation in ngspice on the kit's models, with estimated wire loads between the
-blocks, in the run of .ci/run on a clean clone at commit ba5fc1f (`signoff run signoff/kitebridge.toml`, SIGNOFF
-OPEN). Each row names its bench. Rows not met, and every part not built yet, stand in signoff/pending with their
-reasons.
+kb_igen's figures come from its drawn and extracted netlist (capacitance), and every other block's from its
+schematic, in ngspice on the kit's models, in the run of .ci/run on a clean clone at commit deca136
+(`signoff run signoff/kitebridge.toml`, SIGNOFF OPEN). Each row names its bench. Rows not met, and every part
+not built yet, stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| function, transfer error untrimmed | at most 25% | 6.15% | 12.7% | 9.93% | function |
-| f0 after trim, 27 C, 3.3 V | within 0.3% | -0.023% (TF 56, TR 15) | +0.064% (TF 4, TR 28) | -0.027% (TF 126, TR 3) | trimmed |
-| f0 drift at the corner | within 5% | 0.000% | +2.99% | -3.55% | trimmed |
-| supply current, bridge included | at most 3.2 mA | 1.84 mA | 1.80 mA | 1.84 mA | trimmed |
-| sensitivity | 90 to 110 kHz/1000 ppm | 93.9 | 97.7 | 86.8 (missed, pending) | trimmed |
-| nonlinearity | at most 0.3% of span | 0.271% | 0.242% | 0.390% (missed, pending) | trimmed |
-| duty centre | 48 to 52% | 49.30% | 49.29% | 49.24% | trimmed |
-| duty slope | 1.8 to 2.2 points/% | 2.06 | 2.10 | 2.02 | trimmed |
-| 20 Ohm wires | within 0.1% | -0.0004% | +0.0018% | +0.0002% | trimmed |
-| R_B 5% up at gamma 0 | within 0.1% | +0.0002% | -0.0001% | -0.00002% | trimmed |
-| generator loop margin | at least 60 deg | 68.9 | 70.6 | 68.1 | stability |
-| integrator loop margin | at least 60 deg | 83.8 | 90.1 | 73.7 | stability |
-| transconductor loop margin, worse of two | at least 60 deg | 70.6 | 71.8 | 72.1 | stability |
-| start-up from a 10 us ramp | at most 50 us | 9.5 us | 12.3 us | 9.8 us | startup |
-| sensitivity, 5 samples at tt | 90 to 110 | 94.2 to 109.7 | | | trimmed |
-| nonlinearity, 5 samples at tt | at most 0.3% | 0.274 to 0.682% (missed, pending) | | | trimmed |
-| duty centre, 5 samples at tt | 48 to 52% | 49.00 to 49.37% | | | trimmed |
-| f0 after trim, 5 samples at tt (own row) | within 0.3% | -0.750 to +0.149% (missed, pending) | | | trimmed |
+| function, transfer error untrimmed | at most 25% | 4.43% | 10.5% | 12.0% | function |
+| f0 after trim, 27 C, 3.3 V | within 0.3% | -0.046% (TF 58, TR 15) | +0.099% (TF 10, TR 28) | +0.101% (TF 122, TR 2) | trimmed |
+| f0 drift at the corner | within 5% | 0.000% | +1.12% | -1.99% | trimmed |
+| supply current, bridge included | at most 3.2 mA | 2.31 mA | 2.30 mA | 2.28 mA | trimmed |
+| sensitivity | 90 to 110 kHz/1000 ppm | 96.7 | 97.8 | 93.8 | trimmed |
+| nonlinearity | at most 0.3% of span | 0.120% | 0.119% | 0.137% | trimmed |
+| duty centre | 48 to 52% | 49.38% | 49.43% | 49.29% | trimmed |
+| duty slope | 1.8 to 2.2 points/% | 2.07 | 2.07 | 2.05 | trimmed |
+| 20 Ohm wires | within 0.1% | +0.0043% | +0.0033% | +0.0071% | trimmed |
+| R_B 5% up at gamma 0 | within 0.1% | +0.0006% | +0.0013% | +0.0005% | trimmed |
+| generator loop margin | at least 60 deg | 68.7 | 71.6 | 66.5 | stability |
+| integrator loop margin | at least 60 deg | 81.7 | 89.0 | 70.8 | stability |
+| transconductor loop margin, worse of two | at least 60 deg | 61.7 | 61.8 | 64.2 | stability |
+| start-up from a 10 us ramp | at most 50 us | 9.4 us | 11.7 us | 11.0 us | startup |
+| sensitivity, 5 samples at tt | 90 to 110 | 94.8 to 103.5 | | | trimmed |
+| nonlinearity, 5 samples at tt | at most 0.3% | 0.121 to 0.260% | | | trimmed |
+| duty centre, 5 samples at tt | 48 to 52% | 49.25 to 49.59% | | | trimmed |
+| f0 after trim, 5 samples at tt (own row) | within 0.3% | -0.133 to +0.127% | | | trimmed |
+| mirror match of the extracted kb_igen (own row) | within 240 ppm | 0 ppm | 0 ppm | 0 ppm | match (kb_igen.toml) |
 
-The trimmed bench trims each part once, at its corner's process and 27 C, 3.3 V, and then reads every gamma, R_B
-and wire step of the part in one transient. The margins we aim for once the corners are closed are k within 95 to
-105, nonlinearity at most 0.15% of span, f0 drift within 3% and the duty centre within 49 to 51%. The model, the
-logic and the drawn core are not built yet, so their rows stand in signoff/pending.
+The trimmed bench trims each part once, at its corner's process and 27 C, 3.3 V, and reads every gamma, R_B and
+wire step of the part on the same running circuit, one core period a reading. The margins we aim for are k within
+95 to 105, nonlinearity at most 0.15% of span, f0 drift within 3% and the duty centre within 49 to 51%: k at
+ff_hot (93.8) and the nonlinearity of one mismatch sample (0.260%) are inside their limits but outside those
+margins, which DA1's settling (6.2 to 8.8 ns against 5 ns) and offset (0.416 mV sigma against 0.2 mV) explain;
+both stand in signoff/pending. The model and the logic are not built yet, so their rows stand there too.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took 820 s and the benches 78.5 CPU-minutes (function 10.0, stability 0.3, startup 8.5,
-trimmed 59.7). A later clean-clone run of the same circuit and benches, at b934396, gave the same verdict and
-rows in 968 s, with 93.5 CPU-minutes in its table. CI may run on 2 cores within 120 minutes, so the whole signoff
-run must stay within 120 CPU-minutes.
+the whole of .ci/run took WALL s and the benches CPUMIN CPU-minutes, extraction and the kb_igen checks included
+(TABLE). CI may run on 2 cores within 120 minutes, so the whole signoff run must stay within 120 CPU-minutes.
 
 `make demo` at tt (untrimmed TF 64, TR 16) printed, at commit ba5fc1f:
 
@@ -116,7 +117,8 @@ everything that failed is on the pending list. It also needs ngspice 45 with its
 |---|---|
 | netlist/ | one block a file, and kb_core.sp |
 | tb/ | benches, the bench bridge tb/kb_bridge.sp, and tb/blocks.toml for the block benches |
-| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches, gm/ID tables, sweeps |
-| signoff/ | kitebridge.toml, the locked limits and the pending list |
+| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches on a running ngspice (session.py), gm/ID tables, sweeps, the CPU-time table |
+| layout/ | the KLayout script that draws kb_igen, the merge of its extracted fingers, our own check of two layout rules |
+| signoff/ | kitebridge.toml, kb_igen.toml (the drawn kb_igen), the locked limits and the pending list |
 | tests/ | pytest cases, inputs written here in cases/, planted faults in faults/ |
 | doc/ | design review, design failures, recorded runs |
