@@ -49,9 +49,9 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 ## Results
 
 kb_igen's figures come from its drawn and extracted netlist (capacitance), and every other block's from its
-schematic, in ngspice on the kit's models, in the run of .ci/run on a clean clone at commit deca136
-(`signoff run signoff/kitebridge.toml`, SIGNOFF OPEN). Each row names its bench. Rows not met, and every part
-not built yet, stand in signoff/pending with their reasons.
+schematic, in ngspice on the kit's models, in the run of .ci/run on a clean clone at commit 7903d49
+(`signoff run signoff/kitebridge.toml`, SIGNOFF OPEN; `signoff run signoff/kb_igen.toml`, SIGNOFF PASS). Each
+row names its bench. Rows not met, and every part not built yet, stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ not built yet, stand in signoff/pending with their reasons.
 | generator loop margin | at least 60 deg | 68.7 | 71.6 | 66.5 | stability |
 | integrator loop margin | at least 60 deg | 81.7 | 89.0 | 70.8 | stability |
 | transconductor loop margin, worse of two | at least 60 deg | 61.7 | 61.8 | 64.2 | stability |
-| start-up from a 10 us ramp | at most 50 us | 9.4 us | 11.7 us | 11.0 us | startup |
+| start-up from a 10 us ramp | at most 50 us | 11.0 us | 11.7 us | 9.4 us | startup |
 | sensitivity, 5 samples at tt | 90 to 110 | 94.8 to 103.5 | | | trimmed |
 | nonlinearity, 5 samples at tt | at most 0.3% | 0.121 to 0.260% | | | trimmed |
 | duty centre, 5 samples at tt | 48 to 52% | 49.25 to 49.59% | | | trimmed |
@@ -83,18 +83,20 @@ margins, which DA1's settling (6.2 to 8.8 ns against 5 ns) and offset (0.416 mV 
 both stand in signoff/pending. The model and the logic are not built yet, so their rows stand there too.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took WALL s and the benches CPUMIN CPU-minutes, extraction and the kb_igen checks included
-(TABLE). CI may run on 2 cores within 120 minutes, so the whole signoff run must stay within 120 CPU-minutes.
+the whole of .ci/run took 851 s and the table 77.2 CPU-minutes, extraction and the kb_igen checks included
+(trimmed 54.8, function 11.0 with the planted fault's rerun, startup 8.3, kb_igen's match bench 1.8, stability
+0.5, DRC, LVS and extraction 0.8). CI may run on 2 cores within 120 minutes, so the whole signoff run must stay
+within 120 CPU-minutes.
 
-`make demo` at tt (untrimmed TF 64, TR 16) printed, at commit ba5fc1f:
+`make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit 7903d49:
 
 | gamma (ppm) | R_B (Ohm) | f (kHz) | duty (%) |
 |---|---|---|---|
-| -2000 | 1000 | 787.23 | 52.11 |
-| 0 | 1000 | 974.15 | 51.53 |
-| +2000 | 1000 | 1157.00 | 50.97 |
-| 0 | 950 | 974.14 | 41.10 |
-| 0 | 1050 | 974.16 | 61.96 |
+| -2000 | 1000 | 788.24 | 51.87 |
+| 0 | 1000 | 980.90 | 51.61 |
+| +2000 | 1000 | 1171.71 | 51.36 |
+| 0 | 950 | 980.89 | 41.17 |
+| 0 | 1050 | 980.92 | 62.06 |
 
 ## Use
 
@@ -104,12 +106,15 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sim BENCH=trimmed CORNER=ss_cold` runs one bench at one corner. `make records` runs the block benches and
-sweeps that CI does not, and records their output in doc/runs/.
+sweeps that CI does not, and records their output in doc/runs/. `make test` draws kb_igen (`make layout`), extracts
+it and merges its fingers (`make extract`) and checks two layout rules of our own (`make rules`) before the
+sign-off.
 
 The project needs the `signoff` command, the project's sign-off tool, which judges every bench against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. It also needs ngspice 45 with its shared library (libngspice), KLayout, Magic, Netgen and the IHP SG13G2 kit under $PDK_ROOT.
-.ci/run installs the Python packages (numpy, scipy and pytest) and runs `make test`.
+everything that failed is on the pending list. It also needs ngspice 45 with its shared library (libngspice),
+KLayout, Magic, Netgen and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages (numpy,
+scipy, pytest and klayout) and runs `make test`.
 
 ## Layout of the repository
 
