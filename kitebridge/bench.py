@@ -194,12 +194,12 @@ def vertex_delay(time_axis, fout, v1, level, start, stop):
 class CoreRun:
     """One transient of the whole macro at one corner, held open: started once, then read change by change."""
 
-    def __init__(self, corner, name, first, solver, open_session=session.Session):
+    def __init__(self, corner, name, first, solver, open_session=None):
         self.corner = corner
         self.level = corner.vdd / 2
         horizon = START + MAX_READINGS * (SETTLE + 2 * MAX_CORE_PERIOD)
         deck = core_deck(corner, first, f"kitebridge {name} at {corner.name}", solver)
-        self.session = open_session(deck, corner.folder / name, SIGNALS, horizon=horizon)
+        self.session = (open_session or session.Session)(deck, corner.folder / name, SIGNALS, horizon=horizon)
         self.values = source_values(first, corner.vddd)
         self.period = 1.0 / trim.F0_TARGET * FOUT_PER_CORE
         self.readings = 0
@@ -229,7 +229,7 @@ class CoreRun:
             time_axis, values = self.session.waves()
             edges = waves.edges_after(time_axis, values[:, 0], self.level, earliest)
             if len(edges) > 2 * FOUT_PER_CORE:
-                return self._reading(time_axis, values, edges[0], edges[2 * FOUT_PER_CORE], edges)
+                return self._reading(time_axis, values, edges[0], edges[2 * FOUT_PER_CORE])
             if len(edges) >= FOUT_PER_CORE + 1:
                 # two edges of a core period's four: its end lies one more half core period on
                 predicted = edges[0] + (edges[FOUT_PER_CORE] - edges[0]) * 2 * 1.01
@@ -238,7 +238,7 @@ class CoreRun:
                 target = reached + 0.25 * self.period
         raise BenchError(f"no whole core period within {ADVANCES} pauses after {earliest:.4g} s")
 
-    def _reading(self, time_axis, values, start, stop, edges):
+    def _reading(self, time_axis, values, start, stop):
         period = stop - start
         if period > MAX_CORE_PERIOD:
             raise BenchError(f"a core period of {period * 1e6:.3f} us, longer than {MAX_CORE_PERIOD * 1e6:g} us")
@@ -285,7 +285,7 @@ class Core:
                 self.history.append(segment)
                 return reading
             except session.SessionError as error:
-                if "stopped at" not in str(error) or self.solver == len(SOLVERS) - 1:
+                if not isinstance(error, session.SolverStop) or self.solver == len(SOLVERS) - 1:
                     raise BenchError(f"{self.name}: {error}") from None
                 print(f"# {self.name}: timestep too small with '{SOLVERS[self.solver]}'; the run starts again "
                       f"with the next setting and repeats its {len(self.history)} readings", flush=True)

@@ -33,6 +33,10 @@ class SessionError(RuntimeError):
     """ngspice could not load the deck or did not reach the time asked for."""
 
 
+class SolverStop(SessionError):
+    """The transient stopped short of the time asked for, as on "timestep too small"."""
+
+
 class _Library:
     """The shared library, loaded and initialised once per process."""
 
@@ -165,7 +169,7 @@ class Session:
         self.write_log()
         if reached <= until:
             tail = self._text()[-2000:]
-            raise SessionError(f"the transient stopped at {reached:.6g} s, short of {until:.6g} s:\n{tail}")
+            raise SolverStop(f"the transient stopped at {reached:.6g} s, short of {until:.6g} s:\n{tail}")
         return reached
 
     def alter(self, source, value):

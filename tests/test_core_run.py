@@ -109,3 +109,30 @@ def test_readings_are_counted(tmp_path):
         core.read(bench.Segment(58, 16))
     with pytest.raises(bench.BenchError):
         core.read(bench.Segment(58, 16))
+
+
+class StoppingSession(FakeSession):
+    """Stops once, as ngspice does on "timestep too small", on the first run's second advance."""
+
+    opened = 0
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        StoppingSession.opened += 1
+        self.first = StoppingSession.opened == 1
+
+    def advance(self, until):
+        if self.first and self.advances == 1:
+            raise bench.session.SolverStop("the transient stopped")
+        return super().advance(until)
+
+
+def test_a_solver_stop_repeats_the_run_with_the_next_setting(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.session, "Session", StoppingSession)
+    StoppingSession.opened = 0
+    corner = bench.Corner("tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
+    core = bench.Core(corner, "stop")
+    reading = core.read(bench.Segment(58, 16))
+    core.close()
+    assert StoppingSession.opened == 2 and core.solver == 1
+    assert reading.frequency == pytest.approx(1e6, rel=1e-3)
