@@ -27,7 +27,8 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - ``make tfsweep`` (all 128 codes at tt, ss, ff, 27 C, 3.3 V), the trimmed bench at every corner,
        tests/test_trim.py
      - doc/runs/tfsweep.txt: 0.789 to 1.250 of code 58 at all three, largest step 0.465%, DNL at most 0.19 LSB,
-       monotonic. Trimmed bench: TF 58 at tt (f0 -0.046%), TF 10 at ss_cold, TF 122 at ff_hot.
+       monotonic. Trimmed bench (clean-clone .ci/run at 7903d49, extracted kb_igen): TF 58 at tt (f0 -0.046%), TF 10
+       at ss_cold, TF 122 at ff_hot.
    * - DR-2
      - At ss_cold the loop delay reaches 10.5 ns and more once DA1's settling after a chop is counted, which puts
        the five-point nonlinearity near its limit.
@@ -39,7 +40,7 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - doc/runs/blocks.txt: the integrator lag of 1.2 to 1.5 ns meets its share. The second comparator's delay is
        3.4 to 5.3 ns and its offset -1.3 to +0.2 mV at tt, ss_cold and ff_hot (CUT-2). kb_da1 settles with a 6.2
        to 8.8 ns time constant, over its 5 ns share (CUT-1, signoff/pending da_settling). Trimmed bench at
-       ss_cold: nonlinearity 0.119% of span.
+       ss_cold (clean-clone .ci/run at 7903d49, extracted kb_igen): nonlinearity 0.119% of span.
    * - DR-3
      - The output edge follows the latch, but the triangle turns t_sw + tau_int later and the phase comparator
        adds its delay, so the duty moves by (t_C3 + t_sw + tau_int) / T_half.
@@ -105,7 +106,8 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - The first reading at the reset code predicts the code, and the second reading, taken at that code, sets
        the last few steps, so the extrapolation spans a few steps only.
      - tests/test_trim.py (test_slow_part_with_offset_term), the project's row f0_trim_mismatch
-     - The synthetic slow part trims within 0.25%. Trimmed bench (extracted kb_igen, kb_da1), five samples at tt:
+     - The synthetic slow part trims within 0.25%. Trimmed bench (clean-clone .ci/run at 7903d49, extracted
+       kb_igen), five samples at tt:
        -0.133 to +0.127%.
    * - RV-1
      - An ss part needs 0.827 of typical R_ref, and DA1's offset lowers f0 by rho^2. At 0.25 mV sigma the 3-sigma
@@ -118,7 +120,8 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
        ``make tfsweep``
      - TF sweep of the resized array (commit b038d31): 0.789 to 1.250 at tt, ss and ff, largest step 0.465%,
        DNL at most 0.19 LSB.
-       Trimmed bench (extracted kb_igen): TF 10 at ss_cold, 58 at tt and 122 at ff_hot; the five tt samples trim
+       Trimmed bench (clean-clone .ci/run at 7903d49, extracted kb_igen): TF 10 at ss_cold, 58 at tt and 122 at
+       ff_hot; the five tt samples trim
        to TF 52 to 61. Five samples (schematic, ``make trimcodes``, doc/runs/trimcodes.txt): TF 8 to 11 at
        ss_cold and 118 to 123 at ff_hot, f0 after trim -0.148 to +0.215%.
    * - RV-2
@@ -128,8 +131,9 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - DA1's input-referred offset at most 0.2 mV sigma over all of its devices. kb_da1, now DA1 in kb_core,
        reaches 0.41 mV in two passes (doc/failures.rst); the row stays in signoff/pending (da1_offset).
      - DA1's offset over 20 samples at tt; nonlinearity_mismatch and sensitivity_mismatch in CI
-     - da_offset: 0.416 mV sigma over 20 samples at tt (doc/runs/daoffset.txt). Trimmed bench, five samples at
-       tt: nonlinearity 0.121 to 0.260% of span, k 94.8 to 103.5; both rows met.
+     - da_offset: 0.416 mV sigma over 20 samples at tt (doc/runs/daoffset.txt). Trimmed bench (clean-clone .ci/run
+       at 7903d49, extracted kb_igen), five samples at tt: nonlinearity 0.121 to 0.260% of span, k 94.8 to 103.5;
+       both rows met.
    * - RV-3
      - The first cut's benches took 352 CPU-minutes in the cputime table of a clean-clone run, about three hours
        on a 2-core machine, past the 120 minutes that CI allows.
@@ -148,7 +152,8 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - supply_current past 3.2 mA
      - DA1 may add at most 0.8 mA, and the macro stays within 2.9 mA at tt.
      - The trimmed bench's idd_ma at tt
-     - Trimmed bench at tt: 2.31 mA with kb_da1 and the second comparators (1.84 mA with the first cut's).
+     - Trimmed bench at tt (clean-clone .ci/run at 7903d49, extracted kb_igen): 2.31 mA with kb_da1 and the second
+       comparators (1.84 mA with the first cut's).
    * - RV-5
      - Counting DA1's settling in the loop delay t_d would miss f0 by 2 tau_DA / T_half, since at gamma 0 nothing
        settles.
@@ -162,10 +167,13 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
        bench's 23.5 MHz crossover belongs to one side's boost loop, not to the signal path.
      - fails sensitivity and nonlinearity at ff_hot
      - DA1's closed-loop bandwidth at least 30 MHz at every corner (tau at most 5 ns), designed together with
-       RV-2, each local loop at 60 degrees or more. kb_da1, now DA1 in kb_core: 44.9, 52.5 and 34.5 MHz, 61.7 to 64.2
+       RV-2, each local loop at 60 degrees or more. kb_da1, now DA1 in kb_core: 44.9, 52.5 and 34.5 MHz, 61.7 to
+       64.2
        degrees, but tau 6.2 to 8.8 ns (da_bw, doc/runs/blocks.txt).
      - A kb_da ac bench printing the bandwidth; the trimmed bench at every corner
-     - da_bw and da_stb at every corner (doc/runs/blocks.txt). Trimmed bench: k 96.7, 97.8 and 93.8 at tt,
+     - da_bw and da_stb at every corner (doc/runs/blocks.txt, schematic). Trimmed bench (clean-clone .ci/run at
+       7903d49, extracted
+       kb_igen): k 96.7, 97.8 and 93.8 at tt,
        ss_cold and ff_hot, nonlinearity 0.120 to 0.137% of span; both rows met. The 5 ns settling stays in
        signoff/pending (da_settling).
    * - CUT-2
@@ -176,4 +184,5 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
        fast one. The second cut, now in kb_core, meets both.
      - ``make blocks`` (cmp_delay at tt, ss_cold and ff_hot); the trimmed bench's f0_drift_pct
      - Second cut in cmp_delay: offset -1.3 to +0.2 mV and delay 3.4 to 5.3 ns at tt, ss_cold and ff_hot
-       (doc/runs/blocks.txt); trimmed bench: f0 drift +1.12% at ss_cold and -1.99% at ff_hot.
+       (doc/runs/blocks.txt, schematic); trimmed bench (clean-clone .ci/run at 7903d49, extracted kb_igen):
+       f0 drift +1.12% at ss_cold and -1.99% at ff_hot.
