@@ -91,5 +91,28 @@ records: blocks tfsweep mirror daoffset dacm crossings trimcodes
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kb_igen.py
 
+# kb_trim through the stock OpenROAD flow in build/flow, with its slack and routing violations
+.PHONY: flow
+flow:
+	$(PYTHON) -m kitebridge.flow
+
 clean:
 	rm -rf build
+
+# records of the model at three corners and on 200 sampled parts; trimparts reads the spreads from a signoff
+# report (REPORT=path/report.json, default build/signoff/kitebridge/report.json)
+.PHONY: linearity allan trimparts plots
+linearity:
+	@mkdir -p doc/runs
+	set -o pipefail; $(PYTHON) -m kitebridge.records linearity 2>&1 | tee doc/runs/linearity.txt
+
+allan:
+	@mkdir -p doc/runs
+	set -o pipefail; $(PYTHON) -m kitebridge.records allan 2>&1 | tee doc/runs/allan.txt
+
+trimparts:
+	@mkdir -p doc/runs
+	set -o pipefail; $(PYTHON) -m kitebridge.records trimparts $(if $(REPORT),--report $(REPORT)) 2>&1 | tee doc/runs/trimparts.txt
+
+plots:
+	$(PYTHON) doc/plots.py

@@ -256,3 +256,22 @@ failed through dynamic gmin, true gmin and source stepping, the transient operat
 runs had no vectors; the run took 331 s and gave no margin. 1 TOhm from every node to ground
 (``rshunt=1e12``) lets it converge, and the margins at ss_cold are 71.6 (generator), 89.0 (integrator) and 61.8
 degrees (DA1).
+
+Model half a nanosecond short of its own loop run
+-------------------------------------------------
+The first model gave f 0.09 to 0.12% above the transistors at gamma 0 at all three corners, 0.33% of span at tt
+and 0.40% at ff_hot on the gamma sweep of the model bench. The loop deck's own half periods already matched the
+whole circuit, so the model was inconsistent with its parameters. The crossing-to-vertex time was taken against
+the tap voltage near each crossing, where the comparators' kickback lifts it, while the window came from the taps'
+mean. Both now use the taps' mean over the segment, so the kickback is counted once, in the delay, and the model
+moved within 0.12% of span (0.09% at tt, 0.06% at ss_cold and 0.12% at ff_hot in the runs outside signoff).
+
+Block decks that stopped
+------------------------
+The model's drive deck stopped with "timestep too small" on three settings in turn: with its code pins behind
+1 kOhm (as the whole-circuit benches once did), with DA1's output straight on an ideal source at a chop edge, and
+after a step of R_B from 1000 to 1050 Ohm with 1 mOhm wires in the behavioural bridge. The codes are now ideal, each
+output reaches its source through 100 Ohm, and the drive deck steps gamma alone; DA2's transfer comes from a DC
+sweep instead. The loop deck stopped at node ibint with 1 TOhm and 1 fF on every node until the bias lines got
+the wire loads that kb_core gives them (20 fF). A deck that stops all the same runs again without the two options
+and says so.

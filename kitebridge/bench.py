@@ -362,6 +362,9 @@ def emit(name, value):
 
 
 GAMMAS = (-2000e-6, -1000e-6, 0.0, 1000e-6, 2000e-6)
+# the model's own whole-circuit sweep: both ends and the centre, where the model's error has been largest
+MODEL_GAMMAS = (-2000e-6, 0.0, 2000e-6)
+NOISE_GATES = (1e-4, 1e-3, 1e-2, 1e-1, 1.0)
 RB_RATIOS = (0.9, 1.0, 1.1)
 RB_STEP = 1.05
 
@@ -484,6 +487,63 @@ def bench_function(corner):
     emit("transfer_err_pct", transfer_error(df, dd))
 
 
+def model_sweep(corner):
+    """The transistors' f against gamma at mid-scale codes, on one running circuit."""
+    segments = [Segment(FUNCTION_TF, FUNCTION_TR, gamma) for gamma in MODEL_GAMMAS]
+    readings = read_all(corner, "sweep", segments)
+    return np.array([reading.frequency for reading in readings])
+
+
+def bench_model(corner):
+    """The model against the transistors at this corner, at mid-scale codes.
+
+    The block runs give every parameter of the model (kitebridge/characterize.py); then one whole-circuit run
+    reads f at gamma -2000, 0 and +2000 ppm. The noise floor is the model's estimate from the blocks' .noise runs."""
+    from kitebridge import characterize, model, noise
+
+    blocks = characterize.characterize(corner, FUNCTION_TF, FUNCTION_TR)
+    parameters = characterize.parameters(blocks)
+    emit("c0_pf", parameters.c0 * 1e12)
+    emit("window_v", parameters.window)
+    emit("i0_ua", (parameters.i_source + parameters.i_sink) / 2 * 1e6)
+    emit("ib_ua", parameters.i_bridge * 1e6)
+    emit("rbo_ohm", parameters.r_bo)
+    emit("g_da_ms", model.transconductance(parameters) * 1e3)
+    emit("delay_ns", float(np.mean([parameters.delay_bottom, parameters.delay_top])) * 1e9)
+    emit("da_lag_ns", (parameters.da_lag_fall + parameters.da_lag_rise) / 2 * 1e9)
+    predicted = np.array([model.frequency(parameters, gamma) for gamma in MODEL_GAMMAS])
+    measured = model_sweep(corner)
+    span = measured[-1] - measured[0]
+    if span <= 0:
+        raise BenchError("the transistors' f does not rise with gamma")
+    print(f"# {'gamma_ppm':>9} {'model_hz':>12} {'transistors_hz':>15} {'error_pct_of_span':>18}")
+    for gamma, model_f, transistor_f in zip(MODEL_GAMMAS, predicted, measured):
+        print(f"# {gamma * 1e6:9.0f} {model_f:12.1f} {transistor_f:15.1f} {100 * (model_f - transistor_f) / span:18.4f}")
+    model_k, model_nl = sensitivity(list(MODEL_GAMMAS), list(predicted))
+    transistor_k, transistor_nl = sensitivity(list(MODEL_GAMMAS), list(measured))
+    emit("f0_khz", predicted[len(MODEL_GAMMAS) // 2] / 1e3)
+    emit("k_khz", model_k)
+    emit("nl_pct", model_nl)
+    emit("transistor_k_khz", transistor_k)
+    emit("transistor_nl_pct", transistor_nl)
+    emit("d50_pct", 100 * model.duty(parameters, 0.0, parameters.r_bo))
+    # W1 adds to R_B in V(EXC) - V(IBO) and W4 to R_bo, so their difference moves the duty as R_B would
+    emit("wire_duty_pts_per_ohm", 100 * (model.duty(parameters, 0.0, parameters.r_bo + 10.0)
+                                         - model.duty(parameters, 0.0, parameters.r_bo - 10.0)) / 20.0)
+    emit("f_err_pct", float(np.max(np.abs(predicted - measured))) / span * 100)
+
+    densities = noise.block_noise(corner, FUNCTION_TF, FUNCTION_TR)
+    f0 = predicted[len(MODEL_GAMMAS) // 2]
+    current = (parameters.i_source + parameters.i_sink) / 2
+    settings = {"f_hz": f0, "i0_a": current, "g_da_s": model.transconductance(parameters),
+                "slope_v_per_s": current / parameters.c0, "k": model_k * 1e3 * 1e3 / f0,
+                "rb_ohm": 1000.0, "ib_a": parameters.i_bridge, "temp_c": corner.temp}
+    table = noise.gate_deviation(densities, settings, NOISE_GATES)
+    for gate, value in zip(NOISE_GATES, table.total):
+        print(f"# noise at a {gate * 1e3:g} ms gate: {value:.3f} ppm of gamma", flush=True)
+    emit("noise_ppm", float(table.total[list(NOISE_GATES).index(1e-3)]))
+
+
 def bench_demo(corner):
     """The main job at one corner, untrimmed mid-scale codes: f and duty against gamma and R_B."""
     segments = [Segment(FUNCTION_TF, FUNCTION_TR, gamma) for gamma in (-2000e-6, 0.0, 2000e-6)]
@@ -517,7 +577,8 @@ def post_startup():
 
 POSTS = {"startup-post": post_startup}
 
-BENCHES = {"trimmed": bench_trimmed, "function": bench_function, "trimcodes": bench_trimcodes, "demo": bench_demo}
+BENCHES = {"trimmed": bench_trimmed, "function": bench_function, "trimcodes": bench_trimcodes, "demo": bench_demo,
+           "model": bench_model}
 
 
 def main(argv=None):
@@ -547,7 +608,7 @@ def main(argv=None):
     started = time.time()
     try:
         BENCHES[args.bench](corner)
-    except (BenchError, waves.WaveError, trim.TrimError) as error:
+    except (BenchError, waves.WaveError, trim.TrimError, RuntimeError) as error:
         print(f"error: {args.bench} at {corner.name}: {error}", file=sys.stderr)
         return 1
     print(f"# {args.bench} at {corner.name}: {len(corner.seconds)} runs, "

@@ -1,0 +1,5 @@
+* tt sample 3
+.option seed=3
+.temp 27
+.param vdd=3.3
+.param vddd=1.2

@@ -106,15 +106,19 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sim BENCH=trimmed CORNER=ss_cold` runs one bench at one corner. `make records` runs the block benches and
-sweeps that CI does not, and records their output in doc/runs/. `make test` draws kb_igen (`make layout`), extracts
+sweeps that CI does not, and records their output in doc/runs/. `make linearity` (41 gamma and 21 R_B points),
+`make allan` (noise against gate time) and `make trimparts` (the trim on 200 model parts, with spreads read from a
+signoff run's report) record the model's figures there too, and `make plots` draws the datasheet's curves from
+those records. `make flow` runs kb_trim through the kit's stock OpenROAD flow. `make test` draws kb_igen (`make layout`), extracts
 it and merges its fingers (`make extract`) and checks two layout rules of our own (`make rules`) before the
 sign-off.
 
 The project needs the `signoff` command, the project's sign-off tool, which judges every bench against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. It also needs ngspice 45 with its shared library (libngspice),
-KLayout, Magic, Netgen and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages (numpy,
-scipy, pytest and klayout) and runs `make test`.
+KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP
+SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages (numpy, scipy, pytest and klayout) and runs
+`make test`. `make plots` also needs matplotlib, which CI does not use.
 
 ## Layout of the repository
 
@@ -122,8 +126,10 @@ scipy, pytest and klayout) and runs `make test`.
 |---|---|
 | netlist/ | one block a file, and kb_core.sp |
 | tb/ | benches, the bench bridge tb/kb_bridge.sp, and tb/blocks.toml for the block benches |
-| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches on a running ngspice (session.py), gm/ID tables, sweeps, the CPU-time table |
+| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
+| rtl/ | the trim register kb_trim.sv and its self-checking Icarus bench |
+| flow/ | the script, configuration and constraints that take kb_trim through OpenROAD-flow-scripts |
 | layout/ | the KLayout script that draws kb_igen, the merge of its extracted fingers, our own check of two layout rules |
 | signoff/ | kitebridge.toml, kb_igen.toml (the drawn kb_igen), the locked limits and the pending list |
 | tests/ | pytest cases, inputs written here in cases/, planted faults in faults/ |
-| doc/ | design review, design failures, recorded runs |
+| doc/ | datasheet, design review, design failures, recorded runs, the plots and their script |
