@@ -95,10 +95,13 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - The trim register resets to the typical codes and loads only on a strobe, so a trimmed part loses both
        codes at every power-up.
      - returns a trimmed part to untrimmed f0 and gain
-     - kb_trim is not built yet. It must take the trim pins as its inputs and load them after every reset, and
-       its bench must reset with non-typical pins and expect those codes.
-     - listed in signoff/pending under kb_trim
-     - not built yet
+     - kb_trim (rtl/kb_trim.sv) resets asynchronously to TF 58 and TR 16 and loads the trim pins at the two clocks
+       after reset is released and on each strobe. Its bench resets with non-typical pins (all ones, all zeros and
+       others), at power-up and in mid-cycle, and fails on any unknown output.
+     - The logic bench (RTL and the synthesised netlist in Icarus) and the planted fault
+       tests/faults/trim_reset_typical.patch, which keeps the typical codes after reset
+     - Logic bench (clean-clone .ci/run at 31b1154): 3210 checks each on RTL and gates, no failure; the planted
+       fault fails logic_bench in the same run's fault check.
    * - Case 2
      - A straight line through readings at TF 32 and 96 misses the period's curvature (the DA1 offset term grows
        with R_ref), by 0.135% for a slow part at code 2 with rho 0.1.
@@ -160,7 +163,9 @@ circuit added RV-1 to RV-5 against the revised budgets, and CUT-1 and CUT-2 for 
      - model_agreement off by 2.65% of span
      - t_d = t_cmp + t_latch + t_sw + tau_int, and DA1's settling is a factor (1 - 2 tau_DA / T_half) on I_g.
      - The model bench's agreement row at every corner
-     - The model is not built yet (signoff/pending, model).
+     - kitebridge/model.py puts DA1's lag behind the offset current's reversal (7.4 to 8.0 ns, measured in the
+       model bench's drive deck) on I_g alone. Model bench (clean-clone .ci/run at 31b1154, extracted kb_igen):
+       the model's f lies within 0.091, 0.060 and 0.089% of span of the transistors' at tt, ss_cold and ff_hot.
    * - CUT-1
      - An ac run of DA1 in its chop set-up gives a closed-loop bandwidth of 9.3 MHz at tt, 12.5 MHz at ss_cold
        and 5.5 MHz at ff_hot, the 21 to 35 ns settling that costs gain and bends the transfer. The stability

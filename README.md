@@ -49,9 +49,10 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 ## Results
 
 kb_igen's figures come from its drawn and extracted netlist (capacitance), and every other block's from its
-schematic, in ngspice on the kit's models, in the run of .ci/run on a clean clone at commit 7903d49
-(`signoff run signoff/kitebridge.toml`, SIGNOFF OPEN; `signoff run signoff/kb_igen.toml`, SIGNOFF PASS). Each
-row names its bench. Rows not met, and every part not built yet, stand in signoff/pending with their reasons.
+schematic, in ngspice on the kit's models, in the run of .ci/run on a clean clone at commit 31b1154
+(`signoff run signoff/kitebridge.toml` and `signoff run signoff/kb_igen.toml`, both SIGNOFF PASS). Each row names
+its bench. The model's rows come from kitebridge/model.py with its parameters from the model bench's block runs.
+doc/datasheet.rst gives the same figures with the trim procedure and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -74,19 +75,24 @@ row names its bench. Rows not met, and every part not built yet, stand in signof
 | duty centre, 5 samples at tt | 48 to 52% | 49.25 to 49.59% | | | trimmed |
 | f0 after trim, 5 samples at tt (own row) | within 0.3% | -0.133 to +0.127% | | | trimmed |
 | mirror match of the extracted kb_igen (own row) | within 240 ppm | 0 ppm | 0 ppm | 0 ppm | match (kb_igen.toml) |
+| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.091% | 0.060% | 0.089% | model |
+| noise floor at a 1 ms gate, model estimate from .noise (stretch) | 2 ppm of gamma | 0.72 ppm | 0.78 ppm | 0.70 ppm | model |
+| trim register bench, RTL and gates in Icarus | no failure | 0 | | | logic |
+| trim register routed, worst slack at slow and fast with 5% derate | at least 0 ns | 0.150 ns | | | flow |
+| trim register routing and antenna violations | none | 0 | | | flow |
 
 The trimmed bench trims each part once, at its corner's process and 27 C, 3.3 V, and reads every gamma, R_B and
 wire step of the part on the same running circuit, one core period a reading. The margins we aim for are k within
 95 to 105, nonlinearity at most 0.15% of span, f0 drift within 3% and the duty centre within 49 to 51%: k at
 ff_hot (93.8) and the nonlinearity of one mismatch sample (0.260%) are inside their limits but outside those
 margins, which DA1's settling (6.2 to 8.8 ns against 5 ns) and offset (0.416 mV sigma against 0.2 mV) explain;
-both stand in signoff/pending. The model and the logic are not built yet, so their rows stand there too.
+both stand in signoff/pending.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took 851 s and the table 77.2 CPU-minutes, extraction and the kb_igen checks included
-(trimmed 54.8, function 11.0 with the planted fault's rerun, startup 8.3, kb_igen's match bench 1.8, stability
-0.5, DRC, LVS and extraction 0.8). CI may run on 2 cores within 120 minutes, so the whole signoff run must stay
-within 120 CPU-minutes.
+the whole of .ci/run took 1198 s and the table 95.6 CPU-minutes, extraction and the kb_igen checks included
+(trimmed 51.8, model 21.3 with the planted fault's rerun, function 10.4 with its fault's rerun, startup 8.2,
+kb_igen's match bench 1.8, flow 0.6, stability 0.5, logic 0.1, DRC, LVS and extraction 0.9). CI may run on 2 cores
+within 120 minutes, so the whole signoff run must stay within 120 CPU-minutes.
 
 `make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit 7903d49:
 
