@@ -22,10 +22,8 @@ from kitebridge import model, spice, waves
 from kitebridge.bench import BenchError, ROOT
 
 GAMMA_STEP = 2000e-6
-RB_STEP = 1050.0
 R_BRIDGE = 1000.0
 SCALES = (1.0, 0.8, 1.2)
-EDGE = 0.5e-9
 SETTLE_WINDOW = 0.45e-6
 STEP_V = 0.05
 
@@ -129,7 +127,7 @@ class Drive:
     c_da1: float = 0.0              # and of DA1
 
 
-DRIVE_SIGNALS = ("i(viz)", "i(vda1)", "v(ph)", "v(ck)", "v(vt)", "i(vexc)", "i(vrbo)",
+DRIVE_SIGNALS = ("i(viz)", "i(vda1)", "v(ph)", "v(vt)", "i(vexc)", "i(vrbo)",
                  "i(vmint)", "i(vmc1)", "i(vmc2)", "i(vmc3)", "i(vmda1)", "i(vmda2)", "i(vmda2o)")
 
 # The supplies ramp up in RAMP and kb_igen's loop is steady by START. RST holds the latch from the start; then
@@ -433,10 +431,10 @@ def transfer_deck(corner, drive, tr):
     lines += [".control", "set num_threads=1",
               sweep, "wrdata da1_high.txt i(vo1) v(senp)-v(senn)",
               rb_sweep, "wrdata da2_high.txt i(vo2) v(exc)-v(ibo)",
-              f"alter vck dc = 0", f"alter vckb dc = {corner.vdd:g}",
+              "alter vck dc = 0", f"alter vckb dc = {corner.vdd:g}",
               sweep, "wrdata da1_low.txt i(vo1) v(senp)-v(senn)",
               rb_sweep, "wrdata da2_low.txt i(vo2) v(exc)-v(ibo)",
-              "op", "print v(ibo)/i(vrbo)", "let r_bo = v(ibo)/i(vrbo)", "echo r_bo_ohm = $&r_bo",
+              "op", "let r_bo = v(ibo)/i(vrbo)", "echo r_bo_ohm = $&r_bo",
               ".endc", ".end"]
     return lines
 

@@ -23,6 +23,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from kitebridge import trim
+
 FOUT_PER_CORE = 2
 
 
@@ -130,11 +132,9 @@ def part(parameters, tf, tr, reference=(64, 16), r_ref=1.0, c0=1.0, r_bo=1.0, mi
 
     R_ref follows the f0 array's linear law and scales every current of kb_igen and R_L2; R_bo, R_G1 and R_G2
     follow the R_bo bank's law together, so DA1's and DA2's gains go inversely with them. r_ref, c0 and r_bo are
-    factors on those parts, mirror is I_Bo / I_B - 1, da1_offset is DA1's input offset (V) before its chopper,
-    and cmp_offsets move VTH (C1) and VTL (C2). The loop's delays are kept as measured, although the biases
+    factors on those parts, mirror is I_Bo / I_B - 1, da1_offset is DA1's input-referred offset (V), which
+    its input chopper turns against the signal in every other half, and cmp_offsets move VTH (C1) and VTL (C2). The loop's delays are kept as measured, although the biases
     follow R_ref."""
-    from kitebridge import trim
-
     tf0, tr0 = reference
     ref_scale = r_ref * (1 + trim.TF_STEP * tf) / (1 + trim.TF_STEP * tf0)
     bank_scale = r_bo * (trim.RBO_MAIN + tr0) / (trim.RBO_MAIN + tr)

@@ -91,8 +91,10 @@ both stand in signoff/pending.
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
 the whole of .ci/run took 1198 s and the table 95.6 CPU-minutes, extraction and the kb_igen checks included
 (trimmed 51.8, model 21.3 with the planted fault's rerun, function 10.4 with its fault's rerun, startup 8.2,
-kb_igen's match bench 1.8, flow 0.6, stability 0.5, logic 0.1, DRC, LVS and extraction 0.9). CI may run on 2 cores
-within 120 minutes, so the whole signoff run must stay within 120 CPU-minutes.
+kb_igen's match bench 1.8, flow 0.6, stability 0.5, logic 0.1, DRC, LVS and extraction 0.9). The next clean-clone
+run, at ba1371f with the same benches, took 1297 s and 104.4 CPU-minutes (trimmed 56.4, model 23.8), so the table
+moves by about 10% from run to run on this machine. CI may run on 2 cores within 120 minutes, so the whole signoff
+run must stay within 120 CPU-minutes.
 
 `make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit 7903d49:
 
