@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +6,6 @@ import pytest
 from kitebridge import noise
 from kitebridge.noise import BlockNoise, NoiseError, Spectrum
 
-CASES = Path(__file__).parent / "cases"
 KT_300 = noise.BOLTZMANN * (27 + noise.KELVIN)
 
 
@@ -224,29 +222,63 @@ def test_device_sum_takes_device_totals_once():
         noise.device_sum(vectors, "xrg2")
 
 
-def test_resistor_noise_file():
-    frequency, vectors = noise.read_raw(CASES / "noise_ok.raw")
+# the .noise output of a 1 kOhm resistor, written as ngspice writes an ASCII raw file
+INPUT_DENSITY = f"{math.sqrt(4 * KT_300 * 1e3):.15e}"
+OUTPUT_DENSITY = f"{math.sqrt(4 * KT_300 / 1e3):.15e}"
+
+
+def resistor_raw(points=5):
+    lines = ["Title: * 1 kohm resistor, short-circuit current noise", "Command: ngspice-45",
+             "Plotname: Noise Spectral Density Curves", "Flags: real", "No. Variables: 3", f"No. Points: {points}",
+             "Variables:", "\t0\tfrequency\tfrequency grid=3", "\t1\tinoise_spectrum\tvoltage-density",
+             "\t2\tonoise_spectrum\tvoltage-density", "Values:"]
+    for index in range(points):
+        lines += [f" {index}\t{10.0 ** index:.15e}", f"\t{INPUT_DENSITY}", f"\t{OUTPUT_DENSITY}", ""]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def resistor_file(tmp_path):
+    path = tmp_path / "resistor.raw"
+    path.write_text(resistor_raw())
+    return path
+
+
+def test_resistor_noise_file(resistor_file):
+    frequency, vectors = noise.read_raw(resistor_file)
     assert frequency == pytest.approx([1, 10, 100, 1e3, 1e4])
     assert vectors["onoise_spectrum"] == pytest.approx(np.full(5, 4 * KT_300 / 1e3), rel=1e-3, abs=0)
-    output, input_referred = noise.read_spectrum(CASES / "noise_ok.raw", stop=1e4)
+    output, input_referred = noise.read_spectrum(resistor_file, stop=1e4)
     assert np.sqrt(output.density / input_referred.density) == pytest.approx(np.full(5, 1e-3), rel=1e-6, abs=0)
 
 
-def test_short_span_fails():
+def test_short_span_fails(resistor_file):
     with pytest.raises(NoiseError, match="spans"):
-        noise.read_spectrum(CASES / "noise_ok.raw")
+        noise.read_spectrum(resistor_file)
 
 
-@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_garbled.raw", "noise_missing.raw"])
-def test_bad_noise_file_fails(name):
+def bad_raw(kind):
+    text = resistor_raw()
+    if kind == "truncated":
+        # cut inside the fourth point, with the header still promising five
+        return text[:text.index(" 3\t")] + f" 3\t{1e3:.15e}\n\t{INPUT_DENSITY}\n"
+    if kind == "garbled":
+        return text.replace(OUTPUT_DENSITY, "4.0713715294873e-1z", 1)
+    raise ValueError(kind)
+
+
+@pytest.mark.parametrize("kind", ["truncated", "garbled", "missing"])
+def test_bad_noise_file_fails(kind, tmp_path):
+    path = tmp_path / f"{kind}.raw"
+    if kind != "missing":
+        path.write_text(bad_raw(kind))
     with pytest.raises(NoiseError):
-        noise.read_raw(CASES / name)
+        noise.read_raw(path)
 
 
 def test_infinite_input_density_fails_only_where_it_is_read(tmp_path):
-    text = (CASES / "noise_ok.raw").read_text().replace("4.071371529487329e-09", "inf", 1)
     path = tmp_path / "gainless.raw"
-    path.write_text(text)
+    path.write_text(resistor_raw().replace(INPUT_DENSITY, "inf", 1))
     with pytest.raises(NoiseError, match="gain"):
         noise.read_spectrum(path, stop=1e4)
     output, _ = noise.read_spectrum(path, stop=1e4, input_referred=False)
@@ -255,6 +287,6 @@ def test_infinite_input_density_fails_only_where_it_is_read(tmp_path):
 
 def test_not_a_number_fails(tmp_path):
     path = tmp_path / "nan.raw"
-    path.write_text((CASES / "noise_ok.raw").read_text().replace("4.071371529487330e-12", "nan", 1))
+    path.write_text(resistor_raw().replace(OUTPUT_DENSITY, "nan", 1))
     with pytest.raises(NoiseError, match="not a number"):
         noise.read_raw(path)
