@@ -503,12 +503,13 @@ def bench_model(corner):
 
     blocks = characterize.characterize(corner, FUNCTION_TF, FUNCTION_TR)
     parameters = characterize.parameters(blocks)
+    transconductance = model.transconductance(parameters)
     emit("c0_pf", parameters.c0 * 1e12)
     emit("window_v", parameters.window)
     emit("i0_ua", (parameters.i_source + parameters.i_sink) / 2 * 1e6)
     emit("ib_ua", parameters.i_bridge * 1e6)
     emit("rbo_ohm", parameters.r_bo)
-    emit("g_da_ms", model.transconductance(parameters) * 1e3)
+    emit("g_da_ms", transconductance * 1e3)
     emit("delay_ns", float(np.mean([parameters.delay_bottom, parameters.delay_top])) * 1e9)
     emit("da_lag_ns", (parameters.da_lag_fall + parameters.da_lag_rise) / 2 * 1e9)
     predicted = np.array([model.frequency(parameters, gamma) for gamma in MODEL_GAMMAS])
@@ -535,7 +536,7 @@ def bench_model(corner):
     densities = noise.block_noise(corner, FUNCTION_TF, FUNCTION_TR)
     f0 = predicted[len(MODEL_GAMMAS) // 2]
     current = (parameters.i_source + parameters.i_sink) / 2
-    settings = {"f_hz": f0, "i0_a": current, "g_da_s": model.transconductance(parameters),
+    settings = {"f_hz": f0, "i0_a": current, "g_da_s": transconductance,
                 "slope_v_per_s": current / parameters.c0, "k": model_k * 1e3 * 1e3 / f0,
                 "rb_ohm": 1000.0, "ib_a": parameters.i_bridge, "temp_c": corner.temp}
     table = noise.gate_deviation(densities, settings, NOISE_GATES)

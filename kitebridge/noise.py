@@ -18,7 +18,7 @@ import numpy as np
 from scipy import integrate
 
 from kitebridge import characterize, spice
-from kitebridge.bench import corner_from_process
+from kitebridge.bench import BenchError, corner_from_process
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -313,10 +313,10 @@ def run_deck(text, folder, cpu_seconds, name):
 
 
 def echoed(log, name):
-    match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
-    if not match:
-        raise NoiseError(f"no value of {name} in the log")
-    return float(match.group(1))
+    try:
+        return characterize.echoed(log, [name], "noise")[name]
+    except BenchError as error:
+        raise NoiseError(str(error)) from None
 
 
 # ---- block runs ----------------------------------------------------------------------------------------------
