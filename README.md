@@ -92,8 +92,9 @@ CI's own run prints every figure again, and the time each bench took. In the run
 the whole of .ci/run took 1198 s and the table 95.6 CPU-minutes, extraction and the kb_igen checks included
 (trimmed 51.8, model 21.3 with the planted fault's rerun, function 10.4 with its fault's rerun, startup 8.2,
 kb_igen's match bench 1.8, flow 0.6, stability 0.5, logic 0.1, DRC, LVS and extraction 0.9). The next clean-clone
-run, at ba1371f with the same benches, took 1297 s and 104.4 CPU-minutes (trimmed 56.4, model 23.8), so the table
-moves by about 10% from run to run on this machine. CI may run on 2 cores within 120 minutes, so the whole signoff
+run, at ba1371f with the same benches, took 1297 s and 104.4 CPU-minutes (trimmed 56.4, model 23.8), and the one
+at 3491e57 1355 s and 109.6 CPU-minutes (trimmed 60.2, model 23.3), so the table moves by about 15% from run to run
+on this machine. CI may run on 2 cores within 120 minutes, so the whole signoff
 run must stay within 120 CPU-minutes.
 
 `make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit 7903d49:
