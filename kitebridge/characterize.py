@@ -151,8 +151,8 @@ def drive_deck(corner, tf, tr):
               f"xigen vdd 0 excp ibo int vt ph phb ga ga {pins('tfh', 7)} ibda1s ibda2s ibint ibc1 ibc2 ibc3 kb_igen",
               "vmda1 ibda1s ibda1 0", "vmda2 ibda2s ibda2 0",
               f"xrbank ibo rbo g1a g1b g2a g2b {pins('trh', 5)} vdd 0 kb_rbank",
-              "xda1 vdd 0 senp senn ck ckb g1a g1b da1out ibda1 la1 la1 kb_da1",
-              "xda2 vdd 0 excp ibo ck ckb g2a g2b vtda2 ibda2 la2 la2 kb_da nout=1.05", "vmda2o vtda2 vt 0",
+              "xda1 vdd 0 senp senn ck ckb g1a g1b da1out ibda1 la1 la1 lc1 lc1 kb_da1",
+              "xda2 vdd 0 excp ibo ck ckb g2a g2b vtda2 ibda2 la2 la2 lc2 lc2 kb_da nout=1.05", "vmda2o vtda2 vt 0",
               "xlogic vdd 0 set rst v2 ck ckb ph phb fout kb_logic", ""]
     lines += ["* bridge with gamma stepped; R_bo returns through vrbo",
               "vexc excp exc 0", "vrbo rbo rbow 0", "xbridge exc senp senn rbow 0 gam rbs rw kb_bridge",
@@ -420,8 +420,8 @@ def transfer_deck(corner, drive, tr):
               "vgam gam 0 0", f"vrbs rbs 0 {R_BRIDGE:g}", "vrw rw 0 0", "",
               "* both transconductors on kb_igen's biases, outputs held at VDD/2",
               f"ibda1 vdd ibda1 {drive.bias['da1']:.6e}", f"ibda2 vdd ibda2 {drive.bias['da2']:.6e}",
-              "xda1 vdd 0 senp senn ck ckb g1a g1b out1 ibda1 la1 la1 kb_da1",
-              "xda2 vdd 0 exc ibo ck ckb g2a g2b out2 ibda2 la2 la2 kb_da nout=1.05",
+              "xda1 vdd 0 senp senn ck ckb g1a g1b out1 ibda1 la1 la1 lc1 lc1 kb_da1",
+              "xda2 vdd 0 exc ibo ck ckb g2a g2b out2 ibda2 la2 la2 lc2 lc2 kb_da nout=1.05",
               "vo1 out1 0 {vdd/2}", "vo2 out2 0 {vdd/2}",
               "* chopper held in one state, then the other", "vck ck 0 {vdd}", "vckb ckb 0 0", ""]
     start, stop = TRANSFER_GAMMAS[0], TRANSFER_GAMMAS[-1]

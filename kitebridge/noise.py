@@ -241,7 +241,7 @@ def da1_deck(corner, tr, common_mode):
               f"vcm cm 0 {common_mode:.6g}", "vd inx cm dc 0 ac 1",
               "rbp inx inp 500 noisy=0", "rbn cm inn 500 noisy=0"]
     lines += rbank_lines(tr, vdd, "ga", "gb")
-    lines += ["xda vdd 0 inp inn ck ckb ga gb out ib lab lab kb_da1",
+    lines += ["xda vdd 0 inp inn ck ckb ga gb out ib lab lab lcd lcd kb_da1",
               "vmout out outm 0", f"vout outm 0 {vdd / 2:g}", "hout sout 0 vmout 1", "",
               "* wire loads of kb_core",
               "cwp inp 0 20f", "cwn inn 0 20f", "cwa ga 0 20f", "cwb gb 0 20f", "cwo out 0 40f"]

@@ -2,8 +2,8 @@
 * Leaves come from their own files, which every deck includes ahead of this one.
 
 * The loops are closed in kb_core, so the stability bench can open them on kb_core_open:
-* GA to GM (generator), V1 to CF (integrator), LA to LB in each transconductor.
-.subckt kb_core_open VDD VSS VDDD EXC SENP SENN RBO FOUT TF0 TF1 TF2 TF3 TF4 TF5 TF6 TR0 TR1 TR2 TR3 TR4 GA GM V1 CF LA1 LB1 LA2 LB2
+* GA to GM (generator), V1 to CF (integrator), LA to LB and LC to LD in each transconductor.
+.subckt kb_core_open VDD VSS VDDD EXC SENP SENN RBO FOUT TF0 TF1 TF2 TF3 TF4 TF5 TF6 TR0 TR1 TR2 TR3 TR4 GA GM V1 CF LA1 LB1 LC1 LD1 LA2 LB2 LC2 LD2
 
 * code level shifters
 XLF0 VDD VDDD VSS TF0 TFH0 TFHB0 kb_ls
@@ -26,8 +26,8 @@ XIGEN VDD VSS EXC IBO INT VT PH PHB GA GM TFH0 TFH1 TFH2 TFH3 TFH4 TFH5 TFH6 TFH
 XRBANK IBO RBO G1A G1B G2A G2B TRH0 TRH1 TRH2 TRH3 TRH4 TRHB0 TRHB1 TRHB2 TRHB3 TRHB4 VDD VSS kb_rbank
 
 * DA1 on the bridge outputs, DA2 on the bridge top against R_bo
-XDA1 VDD VSS SENP SENN CK CKB G1A G1B INT IBDA1 LA1 LB1 kb_da1
-XDA2 VDD VSS EXC IBO CK CKB G2A G2B VT IBDA2 LA2 LB2 kb_da nout=1.05
+XDA1 VDD VSS SENP SENN CK CKB G1A G1B INT IBDA1 LA1 LB1 LC1 LD1 kb_da1
+XDA2 VDD VSS EXC IBO CK CKB G2A G2B VT IBDA2 LA2 LB2 LC2 LD2 kb_da nout=1.05
 
 * integrator and window
 XINT VDD VSS INT V1 CF VTL VTH IBINT kb_integ
@@ -71,5 +71,5 @@ CW_IBC3 IBC3 VSS 20f
 .ends
 
 .subckt kb_core VDD VSS VDDD EXC SENP SENN RBO FOUT TF0 TF1 TF2 TF3 TF4 TF5 TF6 TR0 TR1 TR2 TR3 TR4
-XOPEN VDD VSS VDDD EXC SENP SENN RBO FOUT TF0 TF1 TF2 TF3 TF4 TF5 TF6 TR0 TR1 TR2 TR3 TR4 GA GA V1 V1 LA1 LA1 LA2 LA2 kb_core_open
+XOPEN VDD VSS VDDD EXC SENP SENN RBO FOUT TF0 TF1 TF2 TF3 TF4 TF5 TF6 TR0 TR1 TR2 TR3 TR4 GA GA V1 V1 LA1 LA1 LC1 LC1 LA2 LA2 LC2 LC2 kb_core_open
 .ends

@@ -1,5 +1,5 @@
 * kb_da: chopped PMOS-input transconductor
-.subckt kb_da VDD VSS INP INN CK CKB GA GB OUT IB LA LB params: nout=1
+.subckt kb_da VDD VSS INP INN CK CKB GA GB OUT IB LA LB LC LD params: nout=1
 
 * bias
 * 10 uA in, long L for sink matching
@@ -45,17 +45,17 @@ XRZP  ZP   VSS  VSS rppd w=1u l=16u b=0
 XMIN  GB   PB   VDD VDD sg13_hv_pmos w=80u l=4u ng=4
 XM1N  DN   GN   GB  GB  sg13_hv_pmos w=250u l=0.7u ng=10
 XMSN  DN   IB   VSS VSS sg13_hv_nmos w=30u l=8u ng=6
-XMDN  EN   VBD  DN  VSS sg13_hv_nmos w=20u l=1u ng=2
-XMEN  EN   PB   VDD VDD sg13_hv_pmos w=20u l=4u ng=2
-XM2N  CN   EN   VSS VSS sg13_hv_nmos w=40u l=1u ng=2
+XMDN  LC   VBD  DN  VSS sg13_hv_nmos w=20u l=1u ng=2
+XMEN  LC   PB   VDD VDD sg13_hv_pmos w=20u l=4u ng=2
+XM2N  CN   LD   VSS VSS sg13_hv_nmos w=40u l=1u ng=2
 XMC2N GB   VCN  CN  VSS sg13_hv_nmos w=40u l=1u ng=2
-XCCN  EN   ZN   cap_cmim w=17u l=17u
+XCCN  LC   ZN   cap_cmim w=17u l=17u
 XRZN  ZN   VSS  VSS rppd w=1u l=16u b=0
 
 * output
 XM3P  SP   LB   VSS VSS sg13_hv_nmos w={nout*40u} l=1u ng=2
 XMC3P OUT  VCN  SP  VSS sg13_hv_nmos w={nout*40u} l=1u ng=2
-XM3N  SN   EN   VSS VSS sg13_hv_nmos w=40u l=1u ng=2
+XM3N  SN   LD   VSS VSS sg13_hv_nmos w=40u l=1u ng=2
 XMC3N PD   VCN  SN  VSS sg13_hv_nmos w=40u l=1u ng=2
 XM5   P5   PD   VDD VDD sg13_hv_pmos w=64u l=2u ng=4
 XMC5  PD   VCP  P5  VDD sg13_hv_pmos w=64u l=1u ng=4

@@ -22,7 +22,7 @@ xrg ga gb 0 rppd w=2u l=7.42u b=0
 * output held at VDD/2, as the integrator's input holds it
 vmeas outp outx 0
 vo outx 0 {vdd/2}
-xda vdd 0 inp inn ck ckb ga gb outp ib lab lab kb_da1
+xda vdd 0 inp inn ck ckb ga gb outp ib lab lab lcd lcd kb_da1
 
 .control
 set num_threads=1

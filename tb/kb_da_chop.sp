@@ -24,7 +24,7 @@ vmeas outp out 0
 ro out outx 1k
 vo outx 0 {vdd/2}
 co out 0 1p
-xda vdd 0 inp inn ck ckb ga gb outp ib lab lab kb_da1
+xda vdd 0 inp inn ck ckb ga gb outp ib lab lab lcd lcd kb_da1
 
 * zero copy: same set-up at 0 mV, so that the difference is the part that scales with the input
 ibz vbias ibz 10u
@@ -37,7 +37,7 @@ vmeasz outpz outz 0
 roz outz outxz 1k
 voz outxz 0 {vdd/2}
 coz outz 0 1p
-xdaz vdd 0 inpz innz ck ckb gaz gbz outpz ibz labz labz kb_da1
+xdaz vdd 0 inpz innz ck ckb gaz gbz outpz ibz labz labz lcdz lcdz kb_da1
 
 .option method=gear reltol=1e-4
 .control

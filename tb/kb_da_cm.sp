@@ -17,7 +17,7 @@ vrg1p ga1p gx1p 0
 xrg1p gx1p gb1p 0 rppd w=2u l=7.42u b=0
 vo1p out1pp 0 {vdd/2}
 ro1p out1p out1pp 10
-xa1p vdd 0 in1pp in1pn ck ckb ga1p gb1p out1p ib1p la1p la1p kb_da1
+xa1p vdd 0 in1pp in1pn ck ckb ga1p gb1p out1p ib1p la1p la1p lc1p lc1p kb_da1
 
 ib1m vbias ib1m 10u
 vd1m inp1m cm -0.8m
@@ -26,7 +26,7 @@ rw1mn cm in1mn 20
 xrg1m ga1m gb1m 0 rppd w=2u l=7.42u b=0
 vo1m out1mp 0 {vdd/2}
 ro1m out1m out1mp 10
-xa1m vdd 0 in1mp in1mn ck ckb ga1m gb1m out1m ib1m la1m la1m kb_da1
+xa1m vdd 0 in1mp in1mn ck ckb ga1m gb1m out1m ib1m la1m la1m lc1m lc1m kb_da1
 
 * DA2 set-up, R_G2 4 kOhm, nout 1.05, at +0.8 mV and -0.8 mV
 ib2p vbias ib2p 10u
@@ -37,7 +37,7 @@ vrg2p ga2p gx2p 0
 xrg2p gx2p gb2p 0 rppd w=2u l=30.7u b=0
 vo2p out2pp 0 {vdd/2}
 ro2p out2p out2pp 10
-xa2p vdd 0 in2pp in2pn ck ckb ga2p gb2p out2p ib2p la2p la2p kb_da nout=1.05
+xa2p vdd 0 in2pp in2pn ck ckb ga2p gb2p out2p ib2p la2p la2p lc2p lc2p kb_da nout=1.05
 
 ib2m vbias ib2m 10u
 vd2m inp2m cm -0.8m
@@ -46,7 +46,7 @@ rw2mn cm in2mn 20
 xrg2m ga2m gb2m 0 rppd w=2u l=30.7u b=0
 vo2m out2mp 0 {vdd/2}
 ro2m out2m out2mp 10
-xa2m vdd 0 in2mp in2mn ck ckb ga2m gb2m out2m ib2m la2m la2m kb_da nout=1.05
+xa2m vdd 0 in2mp in2mn ck ckb ga2m gb2m out2m ib2m la2m la2m lc2m lc2m kb_da nout=1.05
 
 .control
 set num_threads=1

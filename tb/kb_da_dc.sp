@@ -20,7 +20,7 @@ vrg1 ga1 gx1 0
 xrg1 gx1 gb1 0 rppd w=2u l=7.42u b=0
 vo1 out1x 0 {vdd/2}
 ro1 out1 out1x 10
-xda1 vdd1 0 inp1 inn1 ck ckb ga1 gb1 out1 ib1 lab1 lab1 kb_da1
+xda1 vdd1 0 inp1 inn1 ck ckb ga1 gb1 out1 ib1 lab1 lab1 lcd1 lcd1 kb_da1
 
 * DA2: common mode 0.42 V, R_G2 4 kOhm, nout 1.05
 vcm2 cm2 0 0.42
@@ -31,7 +31,7 @@ vrg2 ga2 gx2 0
 xrg2 gx2 gb2 0 rppd w=2u l=30.5u b=0
 vo2 out2x 0 {vdd/2}
 ro2 out2 out2x 10
-xda2 vdd2 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 lab2 lab2 kb_da nout=1.05
+xda2 vdd2 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 lab2 lab2 lcd2 lcd2 kb_da nout=1.05
 
 .control
 set num_threads=1

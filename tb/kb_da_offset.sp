@@ -18,7 +18,7 @@ rwn innw inn 20
 xrg ga gb 0 rppd w=2u l=7.42u b=0
 vmeas outp outx 0
 vo outx 0 {vdd/2}
-xda vdd 0 inp inn ck ckb ga gb outp ib lab lab kb_da1
+xda vdd 0 inp inn ck ckb ga gb outp ib lab lab lcd lcd kb_da1
 
 .control
 set num_threads=1
