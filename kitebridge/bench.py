@@ -459,6 +459,7 @@ def bench_trimmed(corner):
     k, nonlinearity = sensitivity(list(GAMMAS), [reading.frequency for reading in by_gamma])
     emit("k_khz", k)
     emit("nl_pct", nonlinearity)
+    emit("d_gamma_pts", 100 * (by_gamma[-1].duty - by_gamma[0].duty))
     if sample:
         return
     by_ratio = [readings["centre"] if ratio == 1.0 else readings[f"rb{ratio:g}"] for ratio in RB_RATIOS]
@@ -556,6 +557,16 @@ def bench_demo(corner):
               f"{100 * reading.duty:9.3f}")
 
 
+# The start-up run ends at a fixed time, so its last periods stand in for the final one only if the loop has
+# settled by then. The slowest time constant of the macro's start-up is DA1's bias (da1_start), within TAU_SLOW;
+# kb_igen's loop crosses over at 0.5 MHz (0.3 us). A tail with a time constant of at most TAU_SLOW lies within
+# TAU_SLOW times its rate of change of its final value, so each of the last core periods must differ from the one
+# before by less than STEADY times period / TAU_SLOW. The final value is then known to STEADY, a tenth of the row's
+# 1% tolerance, and a run whose tail is still moving fails instead of reading an early settling time.
+TAU_SLOW = 2e-6
+STEADY = 1e-3
+
+
 def settle_time(rising, tolerance=0.01, final_periods=2):
     """Time from zero after which every whole core period is within tolerance of the final frequency."""
     starts = rising[::FOUT_PER_CORE]
@@ -563,6 +574,10 @@ def settle_time(rising, tolerance=0.01, final_periods=2):
         raise BenchError(f"only {len(starts) - 1} whole core periods")
     periods = np.diff(starts)
     final = float(np.mean(periods[-final_periods:]))
+    for before, after in zip(periods[-final_periods - 1:-1], periods[-final_periods:]):
+        if abs(after - before) / final > STEADY * final / TAU_SLOW:
+            raise BenchError(f"not steady at the end of the run: consecutive core periods of {before * 1e6:.5f} and "
+                             f"{after * 1e6:.5f} us")
     outside = np.nonzero(np.abs(periods / final - 1) > tolerance)[0]
     return float(starts[outside[-1] + 1]) if len(outside) else float(starts[0])
 

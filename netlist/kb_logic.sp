@@ -37,14 +37,42 @@ XMV2 V2N V2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMV3 V2P V2N VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMV4 V2P V2N VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* EX-OR as AOI22: X = not(Q.V2P + QB.V2N)
-XMX1 XA Q VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+* VSW delayed for the EX-OR alone. FOUT's other edge comes from C3, about 5 ns after the triangle crosses V_T,
+* while the latch edge comes near the triangle's vertex, so the duty read short by that delay over the period.
+* Four slow stages, each loaded with 54 fF, give 5.6 to 6.2 ns at every corner, as the comparator's path does.
+XMD1 QD1 Q VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMD2 QD1 Q VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCD1 QD1 VSS cap_cmim w=6u l=6u
+XMD3 QD2 QD1 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMD4 QD2 QD1 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCD2 QD2 VSS cap_cmim w=6u l=6u
+XMD5 QD3 QD2 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMD6 QD3 QD2 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCD3 QD3 VSS cap_cmim w=6u l=6u
+XMD7 QD QD3 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMD8 QD QD3 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCD4 QD VSS cap_cmim w=6u l=6u
+XME1 QE1 QB VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XME2 QE1 QB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCE1 QE1 VSS cap_cmim w=6u l=6u
+XME3 QE2 QE1 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XME4 QE2 QE1 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCE2 QE2 VSS cap_cmim w=6u l=6u
+XME5 QE3 QE2 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XME6 QE3 QE2 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCE3 QE3 VSS cap_cmim w=6u l=6u
+XME7 QDB QE3 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XME8 QDB QE3 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XCE4 QDB VSS cap_cmim w=6u l=6u
+
+* EX-OR as AOI22: X = not(QD.V2P + QDB.V2N)
+XMX1 XA QD VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMX2 XA V2P VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMX3 X QB XA VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XMX3 X QDB XA VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMX4 X V2N XA VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMX5 X Q XB VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMX5 X QD XB VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMX6 XB V2P VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMX7 X QB XC VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMX7 X QDB XC VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMX8 XC V2N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * output buffer, taper 3.5 into 5 pF

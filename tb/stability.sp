@@ -1,6 +1,7 @@
 * kitebridge stability: loop gain of each feedback amplifier, opened where kb_core closes it
 * Each loop sits in its own fixture with the loads it has in kb_core. All loops are probed together by
-* double injection: the voltage probes in the first ac run, the current probes in the second.
+* double injection: the voltage probes in one ac run, the current probes in the next. The transconductors'
+* two followers are broken at once and driven in phase (common mode) and then in anti-phase (differential mode).
 .include ../netlist/kb_igen.sp
 .include ../netlist/kb_integ.sp
 .include ../netlist/kb_da.sp
@@ -12,7 +13,7 @@
 .option rshunt=1e12
 
 vdd vdd 0 {vdd}
-.param vac=1 iac=0
+.param vac=1 iac=0 phase=1
 
 * current generator, opened between GA and GM, TF 58, bridge and R_bo as loads
 xig vdd 0 exc ibo iz vt ph phb ga gm tf0 tf1 tf2 tf3 tf4 tf5 tf6 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6
@@ -46,12 +47,19 @@ xmd4 ibc1 ibc1 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd5 ibc2 ibc2 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd6 ibc3 ibc3 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
+* a second kb_igen, closed, biases the other fixtures as kb_core does, so that the first one's probes reach
+* no other loop
+xigb vdd 0 excb ibob izb vtb phb2 phbb gmb gmb tf0 tf1 tf2 tf3 tf4 tf5 tf6 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6
++ ib1 ib2 ibi ibc1x ibc2x ibc3x kb_igen
+rphb2 phb2 0 200
+rphbb phbb vdd 200
+rexcb excb 0 1k
+xribob ibob 0 0 rppd w=4u l=15.1u b=0
+vizb izb 0 {vdd/2}
+cvtb vtb 0 0.2p
+
 * integrator, opened between OUT and CF, its three comparators as load
 * the inductor closes the loop for the operating point only
-vref vref 0 {vdd/2}
-xrref vref rref 0 rppd w=1u l=634u b=0
-vsense rref 0 0
-fbias 0 ibi vsense 1
 vhalf half 0 {vdd/2}
 rsrc in half 1meg
 csrc in 0 30f
@@ -62,12 +70,8 @@ ipint 0 cf dc 0 ac {iac}
 xc1 vdd 0 out vth c1o ibc1x kb_cmp
 xc2 vdd 0 vtl out c2o ibc2x kb_cmp
 xc3 vdd 0 out half c3o ibc3x kb_cmp
-ic1 vdd ibc1x 10u
-ic2 vdd ibc2x 10u
-ic3 vdd ibc3x 10u
 
-* DA1, boost loop opened at LA/LB, bridge outputs through 520 Ohm, integrator node as load
-ida1 vdd ib1 10u
+* DA1, both boost loops opened (LA/LB, LC/LD), bridge outputs through 520 Ohm, integrator node as load
 vck ck 0 {vdd}
 vckb ckb 0 0
 vcm1 cm1 0 0.22
@@ -77,63 +81,111 @@ xrg1 ga1 gb1 0 rppd w=2u l=7.42u b=0
 vo1 out10 0 {vdd/2}
 ro1 out1 out10 1k
 co1 out1 0 1p
-xda1 vdd 0 inp1 inn1 ck ckb ga1 gb1 out1 ib1 la1 lb1 kb_da1
+xda1 vdd 0 inp1 inn1 ck ckb ga1 gb1 out1 ib1 la1 lb1 lc1 ld1 kb_da1
 vpda1 la1 lb1 dc 0 ac {vac}
 ipda1 0 lb1 dc 0 ac {iac}
+vnda1 lc1 ld1 dc 0 ac {phase*vac}
+inda1 0 ld1 dc 0 ac {phase*iac}
 
-* DA2, R_G 4 kOhm, bridge top against R_bo, VT divider as load
-ida2 vdd ib2 10u
+* DA2, R_G 4 kOhm, bridge top against R_bo (about 1 kOhm each), VT divider as load
 vcm2 cm2 0 0.42
-rp2 cm2 inp2 20
-rn2x cm2 inn2 20
+rp2 cm2 inp2 1k
+rn2x cm2 inn2 1k
 xrg2 ga2 gb2 0 rppd w=2u l=30.7u b=0
 vo2 out20 0 {vdd/2}
 ro2 out2 out20 16.5k
 co2 out2 0 0.2p
-xda2 vdd 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 la2 lb2 kb_da nout=1.05
+xda2 vdd 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 la2 lb2 lc2 ld2 kb_da nout=1.05
 vpda2 la2 lb2 dc 0 ac {vac}
 ipda2 0 lb2 dc 0 ac {iac}
+vnda2 lc2 ld2 dc 0 ac {phase*vac}
+inda2 0 ld2 dc 0 ac {phase*iac}
 
 .control
 set num_threads=1
+
+* common mode, and the single loops
+alterparam phase=1
+alterparam vac=1
+alterparam iac=0
+reset
 ac dec 40 10 2g
 let tv_ig = -v(ga)/v(gm)
 let tv_int = -v(out)/v(cf)
-let tv_da1 = -v(la1)/v(lb1)
-let tv_da2 = -v(la2)/v(lb2)
+let tv1 = -(v(la1) + v(lc1))/(v(lb1) + v(ld1))
+let tv2 = -(v(la2) + v(lc2))/(v(lb2) + v(ld2))
 alterparam vac=0
 alterparam iac=1
 reset
 ac dec 40 10 2g
 let ti_ig = i(vpig)/(1 - i(vpig))
 let ti_int = i(vpint)/(1 - i(vpint))
-let ti_da1 = -i(vpda1)/(1 + i(vpda1))
-let ti_da2 = -i(vpda2)/(1 + i(vpda2))
 let t_ig = (ac1.tv_ig*ti_ig - 1)/(ac1.tv_ig + ti_ig + 2)
 let t_int = (ac1.tv_int*ti_int - 1)/(ac1.tv_int + ti_int + 2)
-let t_da1 = (ac1.tv_da1*ti_da1 - 1)/(ac1.tv_da1 + ti_da1 + 2)
-let t_da2 = (ac1.tv_da2*ti_da2 - 1)/(ac1.tv_da2 + ti_da2 + 2)
 let g_ig = db(t_ig)
 let g_int = db(t_int)
-let g_da1 = db(t_da1)
-let g_da2 = db(t_da2)
 let p_ig = 180*cph(t_ig)/pi
 let p_int = 180*cph(t_int)/pi
-let p_da1 = 180*cph(t_da1)/pi
-let p_da2 = 180*cph(t_da2)/pi
+let iy1 = (i(vpda1) + i(vnda1))/2
+let iy2 = (i(vpda2) + i(vnda2))/2
+let ti1 = -iy1/(1 + iy1)
+let ti2 = -iy2/(1 + iy2)
+let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
+let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
+let g1 = db(t1)
+let g2 = db(t2)
+let p1 = 180*cph(t1)/pi
+let p2 = 180*cph(t2)/pi
 meas ac igen_ugf_hz when g_ig=0 fall=1
 meas ac igen_ph find p_ig when g_ig=0 fall=1
 meas ac integ_ugf_hz when g_int=0 fall=1
 meas ac integ_ph find p_int when g_int=0 fall=1
-meas ac da1_ugf_hz when g_da1=0
-meas ac da1_ph find p_da1 when g_da1=0
-meas ac da2_ugf_hz when g_da2=0
-meas ac da2_ph find p_da2 when g_da2=0
 let igen_pm_deg = 180 + igen_ph
 let integ_pm_deg = 180 + integ_ph
-let da1_pm_deg = 180 + da1_ph
-let da2_pm_deg = 180 + da2_ph
+meas ac da1_cm_ugf_hz when g1=0 fall=last
+meas ac da1_cm_ph find p1 when g1=0 fall=last
+meas ac da2_cm_ugf_hz when g2=0 fall=last
+meas ac da2_cm_ph find p2 when g2=0 fall=last
+let da1_cm_pm_deg = 180 + da1_cm_ph
+let da2_cm_pm_deg = 180 + da2_cm_ph
+
+* differential mode
+alterparam phase=-1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 10 2g
+let tv1 = -(v(la1) - v(lc1))/(v(lb1) - v(ld1))
+let tv2 = -(v(la2) - v(lc2))/(v(lb2) - v(ld2))
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 10 2g
+let iy1 = (i(vpda1) - i(vnda1))/2
+let iy2 = (i(vpda2) - i(vnda2))/2
+let ti1 = -iy1/(1 + iy1)
+let ti2 = -iy2/(1 + iy2)
+let t1 = (ac3.tv1*ti1 - 1)/(ac3.tv1 + ti1 + 2)
+let t2 = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
+let g1 = db(t1)
+let g2 = db(t2)
+let p1 = 180*cph(t1)/pi
+let p2 = 180*cph(t2)/pi
+meas ac da1_dm_ugf_hz when g1=0 fall=last
+meas ac da1_dm_ph find p1 when g1=0 fall=last
+meas ac da2_dm_ugf_hz when g2=0 fall=last
+meas ac da2_dm_ph find p2 when g2=0 fall=last
+let da1_dm_pm_deg = 180 + da1_dm_ph
+let da2_dm_pm_deg = 180 + da2_dm_ph
+
+* the first two runs' figures stand in their own plot
+let igen_pm_deg = ac2.igen_pm_deg
+let integ_pm_deg = ac2.integ_pm_deg
+let da1_cm_pm_deg = ac2.da1_cm_pm_deg
+let da2_cm_pm_deg = ac2.da2_cm_pm_deg
+let da1_pm_deg = min(da1_cm_pm_deg, da1_dm_pm_deg)
+let da2_pm_deg = min(da2_cm_pm_deg, da2_dm_pm_deg)
 let da_pm_deg = min(da1_pm_deg, da2_pm_deg)
-print igen_pm_deg integ_pm_deg da1_pm_deg da2_pm_deg da_pm_deg
+print igen_pm_deg integ_pm_deg da1_cm_pm_deg da1_dm_pm_deg da2_cm_pm_deg da2_dm_pm_deg da_pm_deg
 .endc
 .end

@@ -55,6 +55,20 @@ def test_settle_time_finds_the_last_period_outside():
     assert bench.settle_time(rising, tolerance=0.002) == pytest.approx(starts[3])
 
 
+def test_settle_time_fails_on_a_moving_tail():
+    # a tail with a 20 us time constant, 3% left at the first period: each period still moves by about 0.3%
+    periods = 2.0e-6 * (1 + 0.03 * np.exp(-np.arange(9) * 2.0 / 20.0))
+    starts = np.concatenate([[1e-6], 1e-6 + np.cumsum(periods)])
+    rising = np.sort(np.concatenate([starts, starts[:-1] + periods / 2]))
+    with pytest.raises(bench.BenchError, match="not steady"):
+        bench.settle_time(rising)
+    # the same tail settled to 0.01% of its final value passes
+    periods = 2.0e-6 * (1 + 1e-4 * np.exp(-np.arange(9) * 2.0 / 20.0))
+    starts = np.concatenate([[1e-6], 1e-6 + np.cumsum(periods)])
+    rising = np.sort(np.concatenate([starts, starts[:-1] + periods / 2]))
+    assert bench.settle_time(rising) == pytest.approx(starts[0])
+
+
 def test_settle_time_needs_periods():
     with pytest.raises(bench.BenchError):
         bench.settle_time(np.array([1e-6, 2e-6, 3e-6]))
