@@ -6,7 +6,7 @@ BENCH ?= function
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: demo test pytest rules extract signoff sim gmid blocks tfsweep mirror daoffset dacm crossings trimcodes records clean
+.PHONY: demo test pytest rules extract signoff sim gmid blocks tfsweep mirror daoffset dacm crossings trimcodes yield records clean
 
 # the whole circuit at tt: f and duty against gamma and R_B
 demo:
@@ -41,50 +41,72 @@ gmid:
 	$(PYTHON) -m kitebridge.gmid --process ss --temp -40
 	$(PYTHON) -m kitebridge.gmid --process ff --temp 125
 
-# runs outside CI; each records its output, failures too, in doc/runs/
-BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start integ_turn integ_stb da_dc da_chop da_stb da_bw logic_delay ls_levels
+# runs outside CI; each records its output, failures too, in doc/runs/, under a first line naming the target,
+# the commit and what was simulated. A record's recipe runs every bench and fails at the end if any failed.
+SHELL := /bin/bash
+HEADER = echo "\# make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist tb kitebridge layout signoff 2>/dev/null || echo ' with uncommitted changes'): $(1)"
+SIM = signoff sim tb/blocks.toml
+QUIET = 2>&1 | grep -v '^Not a sign-off' || status=1
+
+BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start igen_dump integ_turn integ_stb da_dc da_chop da_stb da_bw da1_start da2_start logic_delay ls_levels
 CORNERS := tt ss_cold ff_hot
 
 blocks:
 	@mkdir -p doc/runs
-	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-		signoff sim tb/blocks.toml $$bench --corner $$corner --samples 0 -j 1 2>&1 | grep -v '^Not a sign-off' ; \
-	done; done | tee doc/runs/blocks.txt
+	@set -o pipefail; { $(call HEADER,block benches on the schematic netlists); status=0; \
+	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+		$(SIM) $$bench --corner $$corner --samples 0 -j 1 $(QUIET); \
+	done; done; exit $$status; } | tee doc/runs/blocks.txt
 
 tfsweep:
 	@mkdir -p doc/runs
-	$(PYTHON) -m kitebridge.tfsweep --process tt ss ff 2>&1 | tee doc/runs/tfsweep.txt
+	@set -o pipefail; { $(call HEADER,kb_igen schematic, every TF code); \
+	$(PYTHON) -m kitebridge.tfsweep --process tt ss ff 2>&1; } | tee doc/runs/tfsweep.txt
 
 mirror:
 	@mkdir -p doc/runs
-	signoff sim tb/blocks.toml igen_dc --corner tt --samples 20 -j 2 2>&1 | grep -v '^Not a sign-off' | tee doc/runs/mirror.txt
+	@set -o pipefail; { $(call HEADER,kb_igen schematic, 20 mismatch samples); status=0; \
+	$(SIM) igen_dc --corner tt --samples 20 -j 2 $(QUIET); exit $$status; } | tee doc/runs/mirror.txt
 
 daoffset:
 	@mkdir -p doc/runs
-	signoff sim tb/blocks.toml da_offset --corner tt --samples 20 -j 2 2>&1 | grep -v '^Not a sign-off' | tee doc/runs/daoffset.txt
+	@set -o pipefail; { $(call HEADER,kb_da1 schematic, 20 mismatch samples); status=0; \
+	$(SIM) da_offset --corner tt --samples 20 -j 2 $(QUIET); exit $$status; } | tee doc/runs/daoffset.txt
 
+# input range and saturation margins of both transconductors at the supply ends
 dacm:
 	@mkdir -p doc/runs
-	@for corner in ss_cold ff_hot; do \
-		signoff sim tb/blocks.toml da_cm --corner $$corner --at vdd=3.0,3.6 -j 2 2>&1 | grep -v '^Not a sign-off' ; \
-	done | tee doc/runs/dacm.txt
+	@set -o pipefail; { $(call HEADER,kb_da1 and kb_da schematics at 3.0 and 3.6 V); status=0; \
+	for corner in ss_cold ff_hot; do $(SIM) da_cm --corner $$corner --at vdd=3.0,3.6 -j 2 $(QUIET); done; \
+	for bench in da1_sat da2_sat; do for corner in $(CORNERS); do \
+		$(SIM) $$bench --corner $$corner --at vdd=3.0,3.6 -j 2 $(QUIET); \
+	done; done; exit $$status; } | tee doc/runs/dacm.txt
 
 CROSSING_BENCHES := igen_dc rbank_code da_dc da_chop integ_turn cmp_delay logic_delay ls_levels
 
 crossings:
 	@mkdir -p doc/runs
-	@for bench in $(CROSSING_BENCHES); do \
-		signoff sim tb/crossings.toml $$bench --samples 0 -j 6 2>&1 | grep -v '^Not a sign-off' ; \
-	done | tee doc/runs/crossings.txt
+	@set -o pipefail; { $(call HEADER,block benches on the schematic netlists at the crossings); status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim tb/crossings.toml $$bench --samples 0 -j 6 $(QUIET); \
+	done; exit $$status; } | tee doc/runs/crossings.txt
 
 # the codes that five mismatch samples trim to at the slow and fast corners
 trimcodes:
 	@mkdir -p doc/runs
-	@for corner in ss_cold ff_hot; do \
-		signoff sim tb/blocks.toml trimcodes --corner $$corner --samples 5 -j 6 2>&1 | grep -v '^Not a sign-off' ; \
-	done | tee doc/runs/trimcodes.txt
+	@set -o pipefail; { $(call HEADER,whole circuit on the schematic netlists); status=0; \
+	for corner in ss_cold ff_hot; do \
+		$(SIM) trimcodes --corner $$corner --samples 5 -j 6 $(QUIET); \
+	done; exit $$status; } | tee doc/runs/trimcodes.txt
 
-records: blocks tfsweep mirror daoffset dacm crossings trimcodes
+# the trimmed bench at tt over 20 mismatch samples: k, nonlinearity, f0 after trim and the duty of each part
+yield: extract
+	@mkdir -p doc/runs
+	@set -o pipefail; { $(call HEADER,whole circuit with kb_igen extracted, 20 mismatch samples at tt); status=0; \
+	signoff sim signoff/kitebridge.toml trimmed --corner tt --samples 20 -j 6 $(QUIET); \
+	exit $$status; } | tee doc/runs/yield.txt
+
+records: blocks tfsweep mirror daoffset dacm crossings trimcodes yield
 
 # kb_igen drawn on the kit's PCells (build/gds/kb_igen.gds) and its picture for the datasheet
 .PHONY: layout
@@ -104,15 +126,15 @@ clean:
 .PHONY: linearity allan trimparts plots
 linearity:
 	@mkdir -p doc/runs
-	set -o pipefail; $(PYTHON) -m kitebridge.records linearity 2>&1 | tee doc/runs/linearity.txt
+	@set -o pipefail; { $(call HEADER,the model with parameters from block runs on the schematic netlists); $(PYTHON) -m kitebridge.records linearity 2>&1; } | tee doc/runs/linearity.txt
 
 allan:
 	@mkdir -p doc/runs
-	set -o pipefail; $(PYTHON) -m kitebridge.records allan 2>&1 | tee doc/runs/allan.txt
+	@set -o pipefail; { $(call HEADER,the model with parameters from block runs on the schematic netlists); $(PYTHON) -m kitebridge.records allan 2>&1; } | tee doc/runs/allan.txt
 
 trimparts:
 	@mkdir -p doc/runs
-	set -o pipefail; $(PYTHON) -m kitebridge.records trimparts $(if $(REPORT),--report $(REPORT)) 2>&1 | tee doc/runs/trimparts.txt
+	@set -o pipefail; { $(call HEADER,the model with parameters from block runs on the schematic netlists); $(PYTHON) -m kitebridge.records trimparts $(if $(REPORT),--report $(REPORT)) 2>&1; } | tee doc/runs/trimparts.txt
 
 plots:
 	$(PYTHON) doc/plots.py

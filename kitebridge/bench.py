@@ -534,7 +534,7 @@ def bench_model(corner):
                                          - model.duty(parameters, 0.0, parameters.r_bo - 10.0)) / 20.0)
     emit("f_err_pct", float(np.max(np.abs(predicted - measured))) / span * 100)
 
-    densities = noise.block_noise(corner, FUNCTION_TF, FUNCTION_TR)
+    densities = noise.block_noise(corner, FUNCTION_TF, FUNCTION_TR, blocks.drive.bias)
     f0 = predicted[len(MODEL_GAMMAS) // 2]
     current = (parameters.i_source + parameters.i_sink) / 2
     settings = {"f_hz": f0, "i0_a": current, "g_da_s": transconductance,

@@ -295,7 +295,8 @@ def loop_deck(corner, drive):
               "vcf v1 cf 0",
               "xc1 vdd 0 v1 vth set ibc1 kb_cmp", "xc2 vdd 0 vtl v1 rst ibc2 kb_cmp",
               "xc3 vdd 0 v1 vt v2 ibc3 kb_cmp",
-              "* V_T at VDD/2 through the divider's resistance", "vvt vts 0 {vdd/2}", "rvt vts vt 16k",
+              "* V_T at VDD/2 through the divider's resistance, as the drive run measures it",
+              "vvt vts 0 {vdd/2}", f"rvt vts vt {drive.vt['r_l2']:.6g}",
               "xlogic vdd 0 set rst v2 ck ckb ph phb fout kb_logic", ""]
     # the current starts after the operating point, which the inductor would otherwise carry on
     scale_points = ["0 0 0.1u 0"]

@@ -194,6 +194,9 @@ def noise_lines(output, source, name, stop=STOP_HZ):
             f"write {name}.raw"]
 
 
+BIAS_PORTS = ("ibda1", "ibda2", "ibint", "ibc1", "ibc2", "ibc3")
+
+
 def control_start():
     return ["", ".control", "set num_threads=1", "set filetype=ascii", "op"]
 
@@ -213,10 +216,11 @@ def igen_deck(corner, tf):
               "vmibo ibo ibom 0", "ribo ibom 0 1k noisy=0",
               "vmiz iz izm 0", f"viz izm 0 {vdd / 2:g}",
               "hiz siz 0 vmiz 1", "hexc sexc 0 vmexc 1", "hibo sibo 0 vmibo 1", "hibon sibon 0 vmibo -1", ""]
-    for index, port in enumerate(("ibda1", "ibda2", "ibint", "ibc1", "ibc2", "ibc3")):
-        lines.append(f"xmd{index} {port} {port} 0 0 sg13_hv_nmos w=10u l=2u ng=1")
+    for index, port in enumerate(BIAS_PORTS):
+        lines += [f"vmb{index} {port} {port}m 0", f"xmd{index} {port}m {port}m 0 0 sg13_hv_nmos w=10u l=2u ng=1"]
 
     control = control_start() + ["echo i_iz_low = $&i(vmiz)", "echo i_exc = $&i(vmexc)", "echo i_ibo = $&i(vmibo)"]
+    control += [f"echo bias_{port} = $&i(vmb{index})" for index, port in enumerate(BIAS_PORTS)]
     for name, output in (("source", "v(siz)"), ("exc", "v(sexc)"), ("ibo", "v(sibo)"),
                          ("exc_sum", "v(sexc,sibon)"), ("exc_diff", "v(sexc,sibo)")):
         control += noise_lines(output, "vdd", name)
@@ -231,13 +235,13 @@ def rbank_lines(tr, vdd, g1a, g1b):
     return characterize.code_pins("tr", tr, 5) + [f"xrg1 0 0 {g1a} {g1b} 0 0 {characterize.pins('tr', 5)} vdd 0 kb_rbank"]
 
 
-def da1_deck(corner, tr, common_mode):
+def da1_deck(corner, tr, common_mode, bias):
     """DA1 with R_G1 of kb_rbank at code tr, fed through the bridge's 500 Ohm source resistance at common mode
-    I_B R_B / 2, its output into VDD/2. The source resistors are noiseless because the bridge's noise is
-    counted on its own."""
+    I_B R_B / 2, its output into VDD/2, biased with kb_igen's current. The source resistors are noiseless
+    because the bridge's noise is counted on its own."""
     vdd = corner.vdd
     lines = deck_start(corner, f"kb_da1 noise at TR {tr}")
-    lines += [f"vdd vdd 0 {vdd:g}", "ib vdd ib 10u", f"vck ck 0 {vdd:g}", "vckb ckb 0 0",
+    lines += [f"vdd vdd 0 {vdd:g}", f"ib vdd ib {bias:.6e}", f"vck ck 0 {vdd:g}", "vckb ckb 0 0",
               f"vcm cm 0 {common_mode:.6g}", "vd inx cm dc 0 ac 1",
               "rbp inx inp 500 noisy=0", "rbn cm inn 500 noisy=0"]
     lines += rbank_lines(tr, vdd, "ga", "gb")
@@ -264,13 +268,14 @@ def rppd_deck(corner, tr):
     return "\n".join(lines + control) + "\n"
 
 
-def cmp_deck(corner):
+def cmp_deck(corner, bias_high, bias_low):
     """C1 at 3 VDD/4 and C2 at VDD/4, each input set to its own trip point (OUT at VDD/2), the noise read at
-    the gain node X. The thresholds and V1 come through the source resistance of the window divider and of
-    the integrator, noiseless here so that the comparator's own noise is read."""
+    the gain node X, each biased with kb_igen's current. The thresholds and V1 come through the source
+    resistance of the window divider and of the integrator, noiseless here so that the comparator's own noise
+    is read."""
     vdd = corner.vdd
     lines = deck_start(corner, "kb_cmp noise at the window thresholds")
-    lines += [f"vdd vdd 0 {vdd:g}", "ibh vdd ibh 10u", "ibl vdd ibl 10u",
+    lines += [f"vdd vdd 0 {vdd:g}", f"ibh vdd ibh {bias_high:.6e}", f"ibl vdd ibl {bias_low:.6e}",
               f"vth th0 0 {0.75 * vdd:g}", "rth th0 th 20k noisy=0",
               f"vtl tl0 0 {0.25 * vdd:g}", "rtl tl0 tl 20k noisy=0",
               "vdh v1h th0 dc 0 ac 1", "rvh v1h inh 200 noisy=0",
@@ -389,8 +394,11 @@ def split_offset(source, source_sink, exc_sum, exc_diff, i0, ib):
     return Spectrum(source.frequency, common), Spectrum(source.frequency, 4 * i0 ** 2 * common + own)
 
 
-def block_noise(corner, tf=64, tr=16):
-    """Run the .noise decks of R_G1, kb_igen, DA1 and kb_cmp at one corner and return their densities."""
+def block_noise(corner, tf=64, tr=16, bias=None):
+    """Run the .noise decks of R_G1, kb_igen, DA1 and kb_cmp at one corner and return their densities.
+
+    DA1 and the comparators take the bias currents given by name (da1, c1, c2), as the model bench measures
+    them, and otherwise those of kb_igen's own noise deck."""
     folder = Path(corner.folder) / "noise"
     cpu = {}
 
@@ -416,7 +424,10 @@ def block_noise(corner, tf=64, tr=16):
                                 spectra["exc_diff"], i0, ib)
 
     # DA1 in both chopper states
-    log = run_deck(da1_deck(corner, tr, ib * BRIDGE_OHM / 2), folder / "da1", cpu, "da1")
+    if bias is None:
+        bias = {name: echoed(log, f"bias_{port}") for name, port in zip(("da1", "da2", "int", "c1", "c2", "c3"),
+                                                                        BIAS_PORTS)}
+    log = run_deck(da1_deck(corner, tr, ib * BRIDGE_OHM / 2, bias["da1"]), folder / "da1", cpu, "da1")
     da1_output, da1_input, da1_gm = {}, {}, {}
     for state in ("ck_high", "ck_low"):
         output, input_referred = read_spectrum(folder / "da1" / f"{state}.raw")
@@ -431,7 +442,7 @@ def block_noise(corner, tf=64, tr=16):
     rg1_output = Spectrum(summary_frequency, device_sum(vectors, "xrg1"))
 
     # comparators at both thresholds
-    log = run_deck(cmp_deck(corner), folder / "cmp", cpu, "cmp")
+    log = run_deck(cmp_deck(corner, bias["c1"], bias["c2"]), folder / "cmp", cpu, "cmp")
     cmp_input, cmp_effective, cmp_bandwidth = {}, {}, {}
     for side in ("high", "low"):
         echoed(log, f"trip_{side}")
