@@ -459,12 +459,12 @@ for prefix in ("RA", "RL"):
 base = row.close()
 switches.append(row.channel)
 
-# Long segments and fixed parts of the three arrays, the reference divider, the op-amp bias resistor and
-# the Miller capacitor. Each fixed part is three strips in a meander.
+# Long segments and fixed parts of the three arrays, the reference divider, the op-amp bias resistor, the
+# Miller capacitor, the sink's cascode bias and the dump keeper. Each fixed part is three strips in a meander.
 TALL = 65.6
-rows = Resistors(base, ["VSS", "VDD", "VHALF", "NB", "X"]
+rows = Resistors(base, ["VSS", "NK", "VDD", "VHALF", "NB", "X", "ND1", "NCS"]
                  + [f"{p}{k}" for p in ("RA", "RL", "RU") for k in (3, 5, "F29")],
-                 [f"{p}{k}" for p in ("RA", "RL", "RU") for k in (4, 6)] + ["VCP", "VCN", "VDG", "CZ"], TALL)
+                 [f"{p}{k}" for p in ("RA", "RL", "RU") for k in (4, 6)] + ["VCP", "CZ"], TALL)
 for array in "LAU":
     rows.strip(2.0, 14.926, f"R{array}3", f"R{array}4")
 for array in "UAL":
@@ -475,18 +475,19 @@ for array in "UAL":
     rows.series(2.0, 196.790, 3, f"R{array}6", f"R{array}F29", start="top")
 rows.gap(1.0)
 rows.series(1.0, 442.625, 7, "VSS", "VCP")
-rows.series(1.0, 126.271, 2, "VCP", "VCN", start="top")
-rows.series(1.0, 63.000, 1, "VCN", "VHALF", start="top")
-rows.series(1.0, 316.083, 5, "VHALF", "VDG")
-rows.series(1.0, 316.083, 5, "VDG", "VDD", start="top")
+rows.series(1.0, 189.271, 3, "VCP", "VHALF", start="top")
+rows.series(1.0, 632.166, 10, "VHALF", "VDD")
 rows.series(1.0, 985.896, 16, "VDD", "NB")
 rows.strip(1.0, 57.4, "X", "CZ")
+rows.gap(1.0)
+rows.series(1.0, 100.0, 2, "ND1", "NCS")
+rows.series(1.0, 380.0, 6, "NK", "VSS")
 cap_y = rows.y + (TALL - 58.0) / 2
 base = rows.close()
 
-# Op-amp NMOS (input pair ABBA) and the switched 2 I_0 sink (mirror ABBA)
-row = Row(base, "n", ["VSS", "X1", "X", "TAIL", "VHALF", "VR", "NB", "GA", "ND1", "ND2", "NS2", "NSC", "VCN", "IZ",
-                      "PH", "PHB", "DUMP", "VDD", "VDG"])
+# Op-amp NMOS (input pair ABBA), the switched 2 I_0 sink (mirror ABBA) and DUMP's follower beside its replica
+row = Row(base, "n", ["VSS", "X1", "X", "TAIL", "VHALF", "VR", "NB", "GA", "ND1", "ND2", "NS2", "NCS", "NSC", "IZ",
+                      "VDD", "PH", "PHB", "NK", "DUMP", "VG"])
 row.tap()
 for name, gate in (("X1", "VHALF"), ("X", "VR"), ("X", "VR"), ("X1", "VHALF")):
     row.mos(2.0, 20.0, 1, name, gate, "TAIL")
@@ -496,19 +497,21 @@ row.mos(10.0, 4.0, 2, "NB", "NB", "VSS")
 row.tap()
 row.mos(10.0, 4.0, 8, "GA", "NB", "VSS")
 row.tap()
-row.mos(10.0, 1.0, 2, "ND1", "VCN", "ND2")
+row.mos(10.0, 1.0, 2, "ND1", "NCS", "ND2")
 for name in ("ND2", "NS2", "NS2", "ND2"):
     row.mos(6.0, 4.0, 1, name, "ND1", "VSS")
-row.mos(10.0, 1.0, 2, "NSC", "VCN", "NS2")
+row.mos(10.0, 1.0, 2, "NSC", "NCS", "NS2")
 row.tap()
 row.mos(2.0, 0.45, 1, "IZ", "PH", "NSC")
 row.mos(2.0, 0.45, 1, "DUMP", "PHB", "NSC")
-row.mos(4.0, 1.0, 1, "VDD", "VDG", "DUMP")
+row.mos(2.0, 0.45, 1, "DUMP", "PH", "NK")
+row.mos(4.0, 1.0, 1, "VG", "VG", "VR")
+row.mos(4.0, 1.0, 8, "VDD", "VG", "DUMP")
 row.tap()
 base = row.close()
 
 # Op-amp PMOS and the cascodes of every mirror output
-row = Row(base, "p", ["VDD", "X1", "X", "GA", "VCP", "PREF", "VR", "PB", "EXC", "PBO", "IBO", "PZ", "IZ", "PZZ", "ND1",
+row = Row(base, "p", ["VDD", "X1", "X", "GA", "VCP", "PREF", "VR", "PB", "EXC", "PBO", "IBO", "PZ", "IZ", "PZZ", "NCS",
                       "PIBDA1", "IBDA1", "PIBDA2", "IBDA2", "PIBINT", "IBINT", "PIBC1", "IBC1", "PIBC2", "IBC2",
                       "PIBC3", "IBC3"])
 row.tap()
@@ -518,12 +521,12 @@ row.mos(10.0, 1.0, 8, "GA", "X", "VDD")
 row.tap()
 row.mos(6.25, 1.0, 10, "VR", "VCP", "PREF")
 row.tap()
-row.device(10.0, 1.0, 50, "EXC", "VCP", "PB", most=25)
-row.tap()
-row.device(10.0, 1.0, 50, "IBO", "VCP", "PBO", most=25)
-row.tap()
+# cascodes of I_B and I_Bo in halves, ABBA
+for name, inner in (("EXC", "PB"), ("IBO", "PBO"), ("IBO", "PBO"), ("EXC", "PB")):
+    row.mos(10.0, 1.0, 25, name, "VCP", inner)
+    row.tap()
 row.mos(5.0, 1.0, 2, "IZ", "VCP", "PZ")
-row.mos(5.0, 1.0, 4, "ND1", "VCP", "PZZ")
+row.mos(5.0, 1.0, 4, "NCS", "VCP", "PZZ")
 for name in ("IBDA1", "IBDA2", "IBINT"):
     row.mos(6.25, 1.0, 2, name, "VCP", "P" + name)
 row.tap()
@@ -534,10 +537,10 @@ base = row.close()
 
 # Mirror: 16 rows of 30 units and an end dummy each side. I_B (PB) and I_Bo (PBO) alternate ABBA, the
 # small outputs sit in the middle, and every unit has its twin at the point reflection about the centre.
-# The 13 slots left over in the middle are dummies.
+# The 13 slots left over in the middle are dummies. VG is I_ref's 25th unit, which feeds DUMP's replica.
 ROWS, COLUMNS = 16, 30
 middle = {(7, c) for c in range(COLUMNS)} | {(6, c) for c in range(10, 20)}
-pairs = (["PZ"] * 2 + ["PZZ"] * 4 + ["PREF"] * 12 + [("PREF", "PIBDA1")] + ["PIBDA1"] * 2 + ["PIBDA2"] * 2
+pairs = (["PZ"] * 2 + ["PZZ"] * 4 + ["PREF"] * 12 + [("VG", "PIBDA1")] + ["PIBDA1"] * 2 + ["PIBDA2"] * 2
          + [("PIBDA2", "PIBINT")] + ["PIBINT"] * 2 + ["PIBC1"] * 2 + [("PIBC1", "PIBC2")] + ["PIBC2"] * 2
          + ["PIBC3"] * 2 + [("PIBC3", None)] + [None] * 6)
 slots = {}
@@ -549,7 +552,7 @@ for r in range(8):
         if (r, c) not in middle:
             slots[r, c] = ("PB", "PBO")[("ABBA"[c % 4] == "A") == (r % 2 == 0)]
             slots[15 - r, 29 - c] = slots[r, c]
-SMALL = ["PREF", "PZ", "PZZ", "PIBDA1", "PIBDA2", "PIBINT", "PIBC1", "PIBC2", "PIBC3"]
+SMALL = ["PREF", "VG", "PZ", "PZZ", "PIBDA1", "PIBDA2", "PIBINT", "PIBC1", "PIBC2", "PIBC3"]
 for r in range(ROWS):
     row = MirrorRow(base, ["VDD", "PB", "PBO"] + (SMALL if 6 <= r <= 9 else []))
     row.units([None] + [slots[r, c] for c in range(COLUMNS)] + [None])
@@ -565,7 +568,10 @@ for net in TRIM:
     fixed[net] = [low + (number + 0.5) * (high - low) / count for number in range(count)]
 fixed["VSS"] = [x + 2.5 for x in fixed["RA0"] + fixed["RL0"]]
 fixed["VDD"] = [x + 2.5 for x in fixed["RU0"]]
-order = [net for net in tracks if len(tracks[net]) > 1 and net not in TRIM + ["GA", "CZ"]] + ["GA", "CZ"]
+# The keeper's node NK steps by VDD/2 at each reversal, and the sink's cascode gate took 40 fC into IZ
+# from 30 fF beside it, so NK runs between supply tracks and its trunk stands first, beside VDD's.
+order = ["NK"] + [net for net in tracks if len(tracks[net]) > 1 and net not in TRIM + ["NK", "GA", "CZ"]]
+order += ["GA", "CZ"]
 width = sum(TRUNK.get(net, 0.3) + 0.5 for net in order)
 place_of = trunk_places(row.x - width, order, fixed)
 capacitor(place_of["GA"][-1] - 62.0, cap_y, 58.0, "CZ", "GA", {net: place_of[net][-1] for net in ("GA", "CZ")})

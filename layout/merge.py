@@ -5,6 +5,11 @@ evaluates one by one. Units with the same terminals (drain and source in either 
 one device of the summed width and finger count, so the finger width and every junction area stay as drawn.
 Dummies, whose every terminal is on one net, carry no current and are dropped. Capacitors and resistors pass
 through unchanged.
+
+An extraction with wire resistance (parasitics = "rc") splits each net into pieces named NET__*, joined by
+wire resistors (Rw*). We join the pieces back into NET and drop those resistors, so the whole-circuit benches
+get the same cell as a capacitance-only extraction, with every piece's capacitance kept. Only kb_igen's own
+match row reads the wire resistance.
 """
 
 import re
@@ -12,6 +17,7 @@ import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$")
+WIRE = re.compile(r"^(Rw\S*|Cw\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -23,10 +29,47 @@ def value(text):
     return float(match.group(1)) * UNITS[match.group(2)]
 
 
+def net(node):
+    """The net that a piece of an extracted net belongs to."""
+    return node.split("__")[0] if "__" in node and not node.startswith("__") else node
+
+
+def join_pieces(lines):
+    """Pieces back into their nets: wire resistors inside a net go, and so does capacitance inside one;
+    capacitors between the same two nets are summed into one."""
+    joined, capacitors = [], OrderedDict()
+    for line in lines:
+        text = line.rstrip("\n")
+        words = text.split()
+        if not words or text.startswith(("*", ".", "+")):
+            joined.append(text)
+            continue
+        wire = WIRE.match(text.strip())
+        if wire:
+            name, first, second, amount = wire.groups()
+            first, second = net(first), net(second)
+            if name.startswith("Cw"):
+                if first != second:
+                    key = tuple(sorted((first, second)))
+                    capacitors[key] = capacitors.get(key, 0.0) + value(amount)
+                continue
+            if first == second:
+                continue
+            joined.append(f"{name} {first} {second} {amount}")
+            continue
+        joined.append(" ".join(net(word) if "=" not in word else word for word in words))
+    wires = [f"Cw{number} {first} {second} {farads:.6g}" for number, ((first, second), farads)
+             in enumerate(capacitors.items())]
+    ends = [index for index, text in enumerate(joined) if text.lower().startswith(".ends")]
+    if not ends:
+        raise ValueError("the netlist has no .ends")
+    return joined[:ends[-1]] + wires + joined[ends[-1]:]
+
+
 def merge(lines):
     devices = OrderedDict()
     kept = []
-    for line in lines:
+    for line in join_pieces(lines):
         match = MOS.match(line.strip())
         if not match:
             kept.append(line.rstrip("\n"))

@@ -2,12 +2,10 @@
 .subckt kb_igen VDD VSS EXC IBO IZ VT PH PHB GA GM TF0 TF1 TF2 TF3 TF4 TF5 TF6 TFB0 TFB1 TFB2 TFB3 TFB4 TFB5 TFB6
 + IBDA1 IBDA2 IBINT IBC1 IBC2 IBC3
 
-* reference divider, 10 uA: taps 0.35 (VCP), 0.45 (VCN), 0.5 (VHALF), 0.75 (VDG) of VDD
+* reference divider, 10 uA: taps 0.35 (VCP) and 0.5 (VHALF) of VDD
 XRD1 VSS VCP VSS rppd w=1u l=442.625u b=0
-XRD8 VCP VCN VSS rppd w=1u l=126.271u b=0
-XRD10 VHALF VCN VSS rppd w=1u l=63.000u b=0
-XRD11 VHALF VDG VSS rppd w=1u l=316.083u b=0
-XRD16 VDG VDD VSS rppd w=1u l=316.083u b=0
+XRD8 VCP VHALF VSS rppd w=1u l=189.271u b=0
+XRD16 VHALF VDD VSS rppd w=1u l=632.166u b=0
 
 * op-amp bias from a resistor, 10 uA, so the generator has no zero-current state
 XRB0 VDD NB VSS rppd w=1u l=985.896u b=0
@@ -35,7 +33,9 @@ XCC CZ GA cap_cmim w=58u l=58u
 * PMOS mirror, 2 uA per 2.2 um finger, L 7 um, gm/ID about 3
 * I_B and I_Bo legs are 3080 um2 each, split in two for common centroid (ABBA): ratio sigma 0.065 %
 * cascodes 2.5 um a finger at L 1 um, gates at 0.35 VDD so that IZ keeps 0.6 V across them at 3.0 V
-XMPREF PREF GM VDD VDD sg13_hv_pmos w=55u l=7u ng=25
+XMPREF PREF GM VDD VDD sg13_hv_pmos w=52.8u l=7u ng=24
+* the 25th unit of I_ref, through DUMP's replica into VR
+XMPREP VG GM VDD VDD sg13_hv_pmos w=2.2u l=7u ng=1
 XMCREF VR VCP PREF VDD sg13_hv_pmos w=62.5u l=1u ng=10
 XMPBa PB GM VDD VDD sg13_hv_pmos w=220u l=7u ng=100
 XMPBb PB GM VDD VDD sg13_hv_pmos w=220u l=7u ng=100
@@ -46,7 +46,7 @@ XMCBO IBO VCP PBO VDD sg13_hv_pmos w=500u l=1u ng=50
 XMPZ PZ GM VDD VDD sg13_hv_pmos w=8.8u l=7u ng=4
 XMCZ IZ VCP PZ VDD sg13_hv_pmos w=10u l=1u ng=2
 XMPZZ PZZ GM VDD VDD sg13_hv_pmos w=17.6u l=7u ng=8
-XMCZZ ND1 VCP PZZ VDD sg13_hv_pmos w=20u l=1u ng=4
+XMCZZ NCS VCP PZZ VDD sg13_hv_pmos w=20u l=1u ng=4
 XMPIBDA1 PIBDA1 GM VDD VDD sg13_hv_pmos w=11u l=7u ng=5
 XMCIBDA1 IBDA1 VCP PIBDA1 VDD sg13_hv_pmos w=12.5u l=1u ng=2
 XMPIBDA2 PIBDA2 GM VDD VDD sg13_hv_pmos w=11u l=7u ng=5
@@ -61,14 +61,25 @@ XMPIBC3 PIBC3 GM VDD VDD sg13_hv_pmos w=11u l=7u ng=5
 XMCIBC3 IBC3 VCP PIBC3 VDD sg13_hv_pmos w=12.5u l=1u ng=2
 
 * 2 I_0 sink, low-voltage cascode mirror, steered between IZ and DUMP
-* DUMP is held near VDD/2 by a follower so that the common node barely moves when PH switches
-XMNCD ND1 VCN ND2 VSS sg13_hv_nmos w=20u l=1u ng=2
+* The cascode gates sit one resistor drop above the mirror gate (2 I_0 x 26 kOhm, 0.41 V at tt), which keeps
+* all four devices saturated from ss_cold at 3.0 V to ff_hot at 3.6 V. A tap of VDD could not do both.
+XRCS NCS ND1 VSS rppd w=1u l=100u b=0
+XMNCD ND1 NCS ND2 VSS sg13_hv_nmos w=20u l=1u ng=2
 XMND ND2 ND1 VSS VSS sg13_hv_nmos w=12u l=4u ng=2
 XMNS NS2 ND1 VSS VSS sg13_hv_nmos w=12u l=4u ng=2
-XMNCS NSC VCN NS2 VSS sg13_hv_nmos w=20u l=1u ng=2
+XMNCS NSC NCS NS2 VSS sg13_hv_nmos w=20u l=1u ng=2
 XMSZ IZ PH NSC VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMSD DUMP PHB NSC VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMFD VDD VDG DUMP VSS sg13_hv_nmos w=4u l=1u ng=1
+
+* DUMP replica: XMR carries one mirror unit (XMPREP) into VR, which the op-amp holds at VDD/2 as the
+* integrator holds IZ. The follower XMFD is eight XMR fingers at 2 I_0, so both run at one current density
+* over one source voltage and DUMP follows VR at every corner. Wide fingers keep VG low enough for XMPREP.
+XMR VG VG VR VSS sg13_hv_nmos w=4u l=1u ng=1
+XMFD VDD VG DUMP VSS sg13_hv_nmos w=32u l=1u ng=8
+* keeper: while PH steers the sink to IZ, XRK (99 kOhm, about 2 I_0 at VDD/2) keeps the follower's current,
+* so DUMP does not drift up between reversals
+XMSK DUMP PH NK VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XRK NK VSS VSS rppd w=1u l=380u b=0
 
 * R_ref, built on a 967 Ohm unit (w 2u, l 7.328u, 8 LSB). Segments of 1, 2 and 4 LSB are parallel units drawn
 * as one wider resistor, longer ones are series units drawn as one resistor of the same value.

@@ -81,12 +81,13 @@ xmd6 d6 d6 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
 .option method=gear reltol=1e-4
 .save v(exc) v(ibo) v(iz) v(vt) v(ga) v(xig.vr) i(vdd) i(vmexc) i(vmibo) i(viz) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6)
-.save @n.xig.xmcref.nsg13_hv_pmos[ids]
+.save @n.xig.xmcref.nsg13_hv_pmos[ids] @n.xig.xmr.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 tran 20n 40u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+* I_ref reaches VR through the cascode and through DUMP's replica
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 let ibias = i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6)
 let iown = -i(vdd) - i(vmexc) - i(vmibo) - ibias - iref
 meas tran iref_a avg iref from=15u to=19.5u
@@ -108,8 +109,8 @@ let ratio_ppm = (ib_a/ibo_a - 1)*1e6
 let iz_low_ua = izl_a*1e6
 let iz_high_ua = izh_a*1e6
 let ibias_ua = ibias_a*1e6
-* own current with PH low (the larger phase): total less the outputs, the I_0 source and the V_T divider,
-* which carries I_ref
+* own current with PH low: total less the outputs, the I_0 source and the V_T divider, which carries I_ref.
+* PH high draws the same, since the follower keeps its 2 I_0 through XRK.
 let idd_ua = (own_l - izl_a)*1e6
 print iref_ua ib_ua ibo_ua ratio_ppm iz_low_ua iz_high_ua vt_v ibias_ua idd_ua vr_v ga_v
 .endc

@@ -38,20 +38,21 @@ xmd4 ibc1 ibc1 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd5 ibc2 ibc2 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd6 ibc3 ibc3 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
-.option method=gear reltol=1e-4
-.save i(vmexc) i(vmibo) i(vdd) v(vt)
+* With its wire resistance the cell is some 14000 nodes. The default solver spent four fifths of the run
+* factoring the matrix, and KLU reads the same ratio about six times faster. Source stepping alone
+* (gminsteps=0) was faster on some extractions and failed on another, so ngspice keeps its own order.
+.option method=gear reltol=1e-4 klu
+.save i(vmexc) i(vmibo)
 
 .control
 set num_threads=1
-tran 20n 16u
-meas tran ib_a avg i(vmexc) from=12u to=16u
-meas tran ibo_a avg i(vmibo) from=12u to=16u
-meas tran idd_a avg i(vdd) from=12u to=16u
-meas tran vt_v avg v(vt) from=12u to=16u
+* the transient starts from the operating point, so its second microsecond is the steady state
+tran 0.1u 2u 0 0.1u
+meas tran ib_a avg i(vmexc) from=1u to=2u
+meas tran ibo_a avg i(vmibo) from=1u to=2u
 let ib_ua = ib_a*1e6
 let ibo_ua = ibo_a*1e6
 let ratio_ppm = (ib_a/ibo_a - 1)*1e6
-let idd_ma = -idd_a*1e3
-print ib_ua ibo_ua ratio_ppm idd_ma vt_v
+print ib_ua ibo_ua ratio_ppm
 .endc
 .end

@@ -61,14 +61,14 @@ xmd5 ibc2 ibc2 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd6 ibc3 ibc3 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
 .option method=gear reltol=1e-4
-.save v(exc) v(xig.vr) @n.xig.xmcref.nsg13_hv_pmos[ids]
+.save v(exc) v(xig.vr) @n.xig.xmcref.nsg13_hv_pmos[ids] @n.xig.xmr.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 alterparam code=0
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_0 avg iref from=8u to=9.9u
 let iref_c0_ua = iref_0*1e6
 print iref_c0_ua
@@ -76,7 +76,7 @@ set keep0 = $&iref_0
 alterparam code=1
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_1 avg iref from=8u to=9.9u
 let iref_c1_ua = iref_1*1e6
 print iref_c1_ua
@@ -84,7 +84,7 @@ set keep1 = $&iref_1
 alterparam code=2
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_2 avg iref from=8u to=9.9u
 let iref_c2_ua = iref_2*1e6
 print iref_c2_ua
@@ -92,7 +92,7 @@ set keep2 = $&iref_2
 alterparam code=32
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_32 avg iref from=8u to=9.9u
 let iref_c32_ua = iref_32*1e6
 print iref_c32_ua
@@ -100,7 +100,7 @@ set keep32 = $&iref_32
 alterparam code=58
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_58 avg iref from=8u to=9.9u
 let iref_c58_ua = iref_58*1e6
 print iref_c58_ua
@@ -108,7 +108,7 @@ set keep58 = $&iref_58
 alterparam code=64
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_64 avg iref from=8u to=9.9u
 let iref_c64_ua = iref_64*1e6
 print iref_c64_ua
@@ -116,7 +116,7 @@ set keep64 = $&iref_64
 alterparam code=96
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_96 avg iref from=8u to=9.9u
 let iref_c96_ua = iref_96*1e6
 print iref_c96_ua
@@ -124,7 +124,7 @@ set keep96 = $&iref_96
 alterparam code=127
 reset
 tran 20n 10u
-let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids])
+let iref = abs(@n.xig.xmcref.nsg13_hv_pmos[ids]) + abs(@n.xig.xmr.nsg13_hv_nmos[ids])
 meas tran iref_127 avg iref from=8u to=9.9u
 let iref_c127_ua = iref_127*1e6
 print iref_c127_ua
