@@ -275,3 +275,34 @@ output reaches its source through 100 Ohm, and the drive deck steps gamma alone;
 sweep instead. The loop deck stopped at node ibint with 1 TOhm and 1 fF on every node until the bias lines got
 the wire loads that kb_core gives them (20 fF). A deck that stops all the same runs again without the two options
 and says so.
+
+Dump node far from IZ
+---------------------
+kb_igen's 2 I_0 sink dumped into a node that an NMOS follower held from the 0.75 VDD tap, 0.27 to 0.45 V under
+IZ over the corners, so the sink's common node jumped at every reversal (2.5 to 4 fC into IZ) and its upper
+cascode sat in triode at ff_hot and 3.6 V. The follower now copies VR through a replica diode at its own current
+density, a resistor keeps its current while PH is high, and the cascodes take their gate one resistor drop above
+the mirror's (igen_dump, doc/runs/blocks.txt).
+
+A switched keeper kicked the sink's mirror
+------------------------------------------
+The first keeper for the dump follower was a mirror output switched by PH. Its edges reached the sink's mirror
+gate and put about 25 fC into IZ at each reversal. A resistor keeper replaced it.
+
+Keeper node beside the cascode gate
+-----------------------------------
+In the first drawing of the keeper its node ran 30 fF beside the sink's cascode gate, and the extracted cell put
+40 fC into IZ at each reversal. The node's tracks now run between supply tracks and its trunk beside VDD's, which
+leaves 0.35 fF.
+
+Two KLayout builds at once
+--------------------------
+The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder when KLayout
+starts, so two layout builds at once (the planted layout faults) could delete each other's file. Each fault build
+gets its own TMPDIR.
+
+Match bench with wire resistance
+--------------------------------
+With parasitics = "rc" most of the match bench's time went into ngspice's own matrix solver. KLU and a 2 us
+transient from the operating point bring it to about 20 CPU-seconds a corner. Source stepping alone
+(gminsteps=0) was faster on some extractions but failed at tt on one, so the default order stays.
