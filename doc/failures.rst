@@ -306,3 +306,26 @@ Match bench with wire resistance
 With parasitics = "rc" most of the match bench's time went into ngspice's own matrix solver. KLU and a 2 us
 transient from the operating point bring it to about 20 CPU-seconds a corner. Source stepping alone
 (gminsteps=0) was faster on some extractions but failed at tt on one, so the default order stays.
+
+DA2's sinks and cascodes in triode
+----------------------------------
+DA2's 30u/8u sinks needed 0.34 to 0.41 V while the fold node could not rise above about 0.3 V, because the boost
+gate LA sits one V_GS up at the boost's lowest current; the diode-side output cascode, biased 2 V under VDD, fell
+459 mV into triode at ff_hot with the boost current swinging 9:1; the boost cascodes' gate tracked nothing. The
+sinks now run near weak inversion from their own replica, the boost rests at 40 uA so that LA sits higher and the
+swing stays within 3:1, and every cascode gate sits one resistor drop above a diode at its cascode's density
+(da2_sat, doc/runs/dacm.txt). A 60u/1u sink on the way raised DA2's offset to 3.5 mV sigma, so the sinks are
+480 um2 at L 4u.
+
+DA2's common-mode boost loop
+----------------------------
+With both followers broken and driven in phase, DA2's boost loops had 54 degrees at tt and 49.6 once the input
+wells were in. The large input devices' gate and well capacitance on GA and a pole at the fold node set it. A
+100u/0.7u input device and 0.6 pF with a 5.2 kOhm lead zero give 76 to 83 degrees in common mode and 88 or more
+in differential mode at every corner and supply end (da_stb).
+
+A loop variable in an ngspice name
+----------------------------------
+In the saturation deck's loop, ``@n.xda.$d.nsg13_hv_nmos[vds]`` took the dot as part of the variable's name. It
+must be written ``{$d}``. The parameter name sgn, which is also ngspice's sign function, silently gave zero in the
+boost-loop deck's ac sources until it was renamed.
