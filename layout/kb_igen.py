@@ -485,9 +485,10 @@ rows.series(1.0, 380.0, 6, "NK", "VSS")
 cap_y = rows.y + (TALL - 58.0) / 2
 base = rows.close()
 
-# Op-amp NMOS (input pair ABBA), the switched 2 I_0 sink (mirror ABBA) and DUMP's follower beside its replica
+# Op-amp NMOS (input pair ABBA), the switched 2 I_0 sink (mirror ABBA), DUMP's follower beside its replica
+# and the slew boost
 row = Row(base, "n", ["VSS", "X1", "X", "TAIL", "VHALF", "VR", "NB", "GA", "ND1", "ND2", "NS2", "NCS", "NSC", "IZ",
-                      "VDD", "PH", "PHB", "NK", "DUMP", "VG"])
+                      "VDD", "PH", "PHB", "NK", "DUMP", "VG", "BA", "BS", "BN"])
 row.tap()
 for name, gate in (("X1", "VHALF"), ("X", "VR"), ("X", "VR"), ("X1", "VHALF")):
     row.mos(2.0, 20.0, 1, name, gate, "TAIL")
@@ -508,12 +509,21 @@ row.mos(2.0, 0.45, 1, "DUMP", "PH", "NK")
 row.mos(4.0, 1.0, 1, "VG", "VG", "VR")
 row.mos(4.0, 1.0, 8, "VDD", "VG", "DUMP")
 row.tap()
+row.mos(4.0, 4.0, 1, "BA", "VHALF", "BS")
+row.mos(4.0, 4.0, 1, "VDD", "VR", "BS")
+row.mos(10.0, 4.0, 1, "BS", "NB", "VSS")
+row.mos(8.0, 4.0, 1, "BN", "NB", "VSS")
+row.tap()
+row.mos(1.0, 2.0, 1, "BN", "BN", "VSS")
+row.mos(8.0, 2.0, 1, "TAIL", "BN", "VSS")
+row.mos(10.0, 2.0, 3, "GA", "BN", "VSS")
+row.tap()
 base = row.close()
 
-# Op-amp PMOS and the cascodes of every mirror output
+# Op-amp PMOS, the cascodes of every mirror output and the slew boost's mirror
 row = Row(base, "p", ["VDD", "X1", "X", "GA", "VCP", "PREF", "VR", "PB", "EXC", "PBO", "IBO", "PZ", "IZ", "PZZ", "NCS",
                       "PIBDA1", "IBDA1", "PIBDA2", "IBDA2", "PIBINT", "IBINT", "PIBC1", "IBC1", "PIBC2", "IBC2",
-                      "PIBC3", "IBC3"])
+                      "PIBC3", "IBC3", "BA", "BN"])
 row.tap()
 for name in ("X1", "X", "X", "X1"):
     row.mos(1.0, 4.0, 1, name, "X1", "VDD")
@@ -532,6 +542,9 @@ for name in ("IBDA1", "IBDA2", "IBINT"):
 row.tap()
 for name in ("IBC1", "IBC2", "IBC3"):
     row.mos(6.25, 1.0, 2, name, "VCP", "P" + name)
+row.tap()
+row.mos(4.0, 2.0, 1, "BA", "BA", "VDD")
+row.mos(4.0, 2.0, 1, "BN", "BA", "VDD")
 row.tap()
 base = row.close()
 

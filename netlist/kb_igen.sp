@@ -30,6 +30,21 @@ XRZ X CZ VSS rppd w=1u l=57.400u b=0
 * 5 pF, loop crossover 0.5 MHz
 XCC CZ GA cap_cmim w=58u l=58u
 
+* slew boost: the op-amp slews GA at 1 uA / 5 pF, so after a fast supply ramp the mirror took 4 us to turn on.
+* While VR lies more than about 0.1 V below VHALF, the pair XMBA/XMBB sends more than 4 of its 5 uA through
+* XMBD, the excess lands in XMBN, and XMBG and XMBT add pull-down on GA and tail current to the first stage.
+* At the operating point XMBK takes all of XMBM's 2.5 uA, BN rests near 0.1 V and both boosts are off.
+XMBA BA VHALF BS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMBB VDD VR BS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMBS BS NB VSS VSS sg13_hv_nmos w=10u l=4u ng=1
+XMBD BA BA VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMBM BN BA VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMBK BN NB VSS VSS sg13_hv_nmos w=8u l=4u ng=1
+XMBN BN BN VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+* tail and GA boosts in about the ratio of Cc to the GM load, so X stays near its level while GA slews
+XMBT TAIL BN VSS VSS sg13_hv_nmos w=8u l=2u ng=1
+XMBG GA BN VSS VSS sg13_hv_nmos w=30u l=2u ng=3
+
 * PMOS mirror, 2 uA per 2.2 um finger, L 7 um, gm/ID about 3
 * I_B and I_Bo legs are 3080 um2 each, split in two for common centroid (ABBA): ratio sigma 0.065 %
 * cascodes 2.5 um a finger at L 1 um, gates at 0.35 VDD so that IZ keeps 0.6 V across them at 3.0 V
