@@ -329,3 +329,14 @@ A loop variable in an ngspice name
 In the saturation deck's loop, ``@n.xda.$d.nsg13_hv_nmos[vds]`` took the dot as part of the variable's name. It
 must be written ``{$d}``. The parameter name sgn, which is also ngspice's sign function, silently gave zero in the
 boost-loop deck's ac sources until it was renamed.
+
+kb_igen slow after a fast ramp
+------------------------------
+During a 0.5 us supply ramp the generator's op-amp output GA rides up with VDD, so when the ramp ends the mirror is
+off, and the op-amp moves GA down at 0.19 V/us (its 1 uA tail into the 5 pF Miller capacitor). The bias outputs
+took 3.6 to 4.6 us to come within 0.1%, and every whole-circuit run waited 6 us. A detector pair now compares VR with
+VHALF and, while VR is more than about 0.15 V low, pulls GA down and adds tail current at once; at the operating
+point it rests off. A pull-down on GA alone dragged X through the Miller capacitor and left a tail of over 2 us,
+tail current alone overshot VR to 2.7 V, and a tighter detector threshold fought the main loop near balance. The
+outputs now settle within 1.3 to 2.1 us (igen_fast, schematic); the boosted loop, which exists only during
+start-up, has 62.9 degrees or more on the schematic.
