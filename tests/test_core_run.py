@@ -13,7 +13,7 @@ VDD = 3.3
 class FakeSession:
     """An output square wave whose period follows TF: 2 us at TF 58, 0.2% longer a code, 40% duty.
 
-    Each alter takes effect at once; the wave is sampled every 5 ns, with 1 ns edges."""
+    Each alter takes effect at once; the wave is sampled every nanosecond."""
 
     def __init__(self, deck, folder, signals, horizon):
         self.time = 0.0
@@ -53,7 +53,7 @@ class FakeSession:
             self.changes.append(self.time)
 
     def waves(self):
-        time_axis = np.arange(0.0, self.time, 5e-9)
+        time_axis = np.arange(0.0, self.time, 1e-9)
         index = np.searchsorted(self.edges, time_axis) - 1
         level = np.where(index < 0, 0.0, np.where(np.array(self.high)[np.maximum(index, 0)], VDD, 0.0))
         values = np.zeros((len(time_axis), 7))
