@@ -2,6 +2,7 @@
 * Each loop sits in its own fixture with the loads it has in kb_core. All loops are probed together by
 * double injection: the voltage probes in one ac run, the current probes in the next. The transconductors'
 * two followers are broken at once and driven in phase (common mode) and then in anti-phase (differential mode).
+* Every loop is read in both switch states: PH low with CK high, then PH high with CK low.
 .include ../netlist/kb_igen.sp
 .include ../netlist/kb_integ.sp
 .include ../netlist/kb_da.sp
@@ -13,7 +14,7 @@
 .option rshunt=1e12
 
 vdd vdd 0 {vdd}
-.param vac=1 iac=0 phase=1
+.param vac=1 iac=0 phase=1 phhi=0 ckhi=1
 
 * current generator, opened between GA and GM, TF 58, bridge and R_bo as loads
 xig vdd 0 exc ibo iz vt ph phb ga gm tf0 tf1 tf2 tf3 tf4 tf5 tf6 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6
@@ -34,8 +35,10 @@ rn3 tfb3 0 1k
 rn4 tfb4 0 1k
 rn5 tfb5 0 1k
 rn6 tfb6 vdd 1k
-rph ph 0 200
-rphb phb vdd 200
+vph phs 0 {phhi*vdd}
+vphb phbs 0 {(1 - phhi)*vdd}
+rph ph phs 200
+rphb phb phbs 200
 rexc exc 0 1k
 xribo ibo 0 0 rppd w=4u l=15.1u b=0
 viz iz 0 {vdd/2}
@@ -72,8 +75,8 @@ xc2 vdd 0 vtl out c2o ibc2x kb_cmp
 xc3 vdd 0 out half c3o ibc3x kb_cmp
 
 * DA1, both boost loops opened (LA/LB, LC/LD), bridge outputs through 520 Ohm, integrator node as load
-vck ck 0 {vdd}
-vckb ckb 0 0
+vck ck 0 {ckhi*vdd}
+vckb ckb 0 {(1 - ckhi)*vdd}
 vcm1 cm1 0 0.22
 rp1 cm1 inp1 520
 rn1x cm1 inn1 520
@@ -136,18 +139,18 @@ let g1 = db(t1)
 let g2 = db(t2)
 let p1 = 180*cph(t1)/pi
 let p2 = 180*cph(t2)/pi
-meas ac igen_ugf_hz when g_ig=0 fall=1
-meas ac igen_ph find p_ig when g_ig=0 fall=1
-meas ac integ_ugf_hz when g_int=0 fall=1
-meas ac integ_ph find p_int when g_int=0 fall=1
-let igen_pm_deg = 180 + igen_ph
-let integ_pm_deg = 180 + integ_ph
-meas ac da1_cm_ugf_hz when g1=0 fall=last
-meas ac da1_cm_ph find p1 when g1=0 fall=last
-meas ac da2_cm_ugf_hz when g2=0 fall=last
-meas ac da2_cm_ph find p2 when g2=0 fall=last
-let da1_cm_pm_deg = 180 + da1_cm_ph
-let da2_cm_pm_deg = 180 + da2_cm_ph
+meas ac igen_ugf_hz_a when g_ig=0 fall=1
+meas ac igen_ph_a find p_ig when g_ig=0 fall=1
+meas ac integ_ugf_hz_a when g_int=0 fall=1
+meas ac integ_ph_a find p_int when g_int=0 fall=1
+let igen_pm_a_deg = 180 + igen_ph_a
+let integ_pm_a_deg = 180 + integ_ph_a
+meas ac da1_cm_ugf_hz_a when g1=0 fall=last
+meas ac da1_cm_ph_a find p1 when g1=0 fall=last
+meas ac da2_cm_ugf_hz_a when g2=0 fall=last
+meas ac da2_cm_ph_a find p2 when g2=0 fall=last
+let da1_cm_pm_a_deg = 180 + da1_cm_ph_a
+let da2_cm_pm_a_deg = 180 + da2_cm_ph_a
 
 * differential mode
 alterparam phase=-1
@@ -171,21 +174,107 @@ let g1 = db(t1)
 let g2 = db(t2)
 let p1 = 180*cph(t1)/pi
 let p2 = 180*cph(t2)/pi
-meas ac da1_dm_ugf_hz when g1=0 fall=last
-meas ac da1_dm_ph find p1 when g1=0 fall=last
-meas ac da2_dm_ugf_hz when g2=0 fall=last
-meas ac da2_dm_ph find p2 when g2=0 fall=last
-let da1_dm_pm_deg = 180 + da1_dm_ph
-let da2_dm_pm_deg = 180 + da2_dm_ph
+meas ac da1_dm_ugf_hz_a when g1=0 fall=last
+meas ac da1_dm_ph_a find p1 when g1=0 fall=last
+meas ac da2_dm_ugf_hz_a when g2=0 fall=last
+meas ac da2_dm_ph_a find p2 when g2=0 fall=last
+let da1_dm_pm_a_deg = 180 + da1_dm_ph_a
+let da2_dm_pm_a_deg = 180 + da2_dm_ph_a
 
-* the first two runs' figures stand in their own plot
-let igen_pm_deg = ac2.igen_pm_deg
-let integ_pm_deg = ac2.integ_pm_deg
-let da1_cm_pm_deg = ac2.da1_cm_pm_deg
-let da2_cm_pm_deg = ac2.da2_cm_pm_deg
+
+* PH high and CK low
+alterparam phhi=1
+alterparam ckhi=0
+* PH high and CK low: common mode, and the single loops
+alterparam phase=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 10 2g
+let tv_ig = -v(ga)/v(gm)
+let tv_int = -v(out)/v(cf)
+let tv1 = -(v(la1) + v(lc1))/(v(lb1) + v(ld1))
+let tv2 = -(v(la2) + v(lc2))/(v(lb2) + v(ld2))
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 10 2g
+let ti_ig = i(vpig)/(1 - i(vpig))
+let ti_int = i(vpint)/(1 - i(vpint))
+let t_ig = (ac5.tv_ig*ti_ig - 1)/(ac5.tv_ig + ti_ig + 2)
+let t_int = (ac5.tv_int*ti_int - 1)/(ac5.tv_int + ti_int + 2)
+let g_ig = db(t_ig)
+let g_int = db(t_int)
+let p_ig = 180*cph(t_ig)/pi
+let p_int = 180*cph(t_int)/pi
+let iy1 = (i(vpda1) + i(vnda1))/2
+let iy2 = (i(vpda2) + i(vnda2))/2
+let ti1 = -iy1/(1 + iy1)
+let ti2 = -iy2/(1 + iy2)
+let t1 = (ac5.tv1*ti1 - 1)/(ac5.tv1 + ti1 + 2)
+let t2 = (ac5.tv2*ti2 - 1)/(ac5.tv2 + ti2 + 2)
+let g1 = db(t1)
+let g2 = db(t2)
+let p1 = 180*cph(t1)/pi
+let p2 = 180*cph(t2)/pi
+meas ac igen_ugf_hz_b when g_ig=0 fall=1
+meas ac igen_ph_b find p_ig when g_ig=0 fall=1
+meas ac integ_ugf_hz_b when g_int=0 fall=1
+meas ac integ_ph_b find p_int when g_int=0 fall=1
+let igen_pm_b_deg = 180 + igen_ph_b
+let integ_pm_b_deg = 180 + integ_ph_b
+meas ac da1_cm_ugf_hz_b when g1=0 fall=last
+meas ac da1_cm_ph_b find p1 when g1=0 fall=last
+meas ac da2_cm_ugf_hz_b when g2=0 fall=last
+meas ac da2_cm_ph_b find p2 when g2=0 fall=last
+let da1_cm_pm_b_deg = 180 + da1_cm_ph_b
+let da2_cm_pm_b_deg = 180 + da2_cm_ph_b
+
+* differential mode
+alterparam phase=-1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 10 2g
+let tv1 = -(v(la1) - v(lc1))/(v(lb1) - v(ld1))
+let tv2 = -(v(la2) - v(lc2))/(v(lb2) - v(ld2))
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 10 2g
+let iy1 = (i(vpda1) - i(vnda1))/2
+let iy2 = (i(vpda2) - i(vnda2))/2
+let ti1 = -iy1/(1 + iy1)
+let ti2 = -iy2/(1 + iy2)
+let t1 = (ac7.tv1*ti1 - 1)/(ac7.tv1 + ti1 + 2)
+let t2 = (ac7.tv2*ti2 - 1)/(ac7.tv2 + ti2 + 2)
+let g1 = db(t1)
+let g2 = db(t2)
+let p1 = 180*cph(t1)/pi
+let p2 = 180*cph(t2)/pi
+meas ac da1_dm_ugf_hz_b when g1=0 fall=last
+meas ac da1_dm_ph_b find p1 when g1=0 fall=last
+meas ac da2_dm_ugf_hz_b when g2=0 fall=last
+meas ac da2_dm_ph_b find p2 when g2=0 fall=last
+let da1_dm_pm_b_deg = 180 + da1_dm_ph_b
+let da2_dm_pm_b_deg = 180 + da2_dm_ph_b
+
+* each loop's worse state; the first state's common-mode figures stand in its second plot
+let igen_pm_deg = min(ac2.igen_pm_a_deg, ac6.igen_pm_b_deg)
+let integ_pm_deg = min(ac2.integ_pm_a_deg, ac6.integ_pm_b_deg)
+let da1_cm_pm_deg = min(ac2.da1_cm_pm_a_deg, ac6.da1_cm_pm_b_deg)
+let da2_cm_pm_deg = min(ac2.da2_cm_pm_a_deg, ac6.da2_cm_pm_b_deg)
+let da1_dm_pm_deg = min(ac4.da1_dm_pm_a_deg, da1_dm_pm_b_deg)
+let da2_dm_pm_deg = min(ac4.da2_dm_pm_a_deg, da2_dm_pm_b_deg)
 let da1_pm_deg = min(da1_cm_pm_deg, da1_dm_pm_deg)
 let da2_pm_deg = min(da2_cm_pm_deg, da2_dm_pm_deg)
 let da_pm_deg = min(da1_pm_deg, da2_pm_deg)
 print igen_pm_deg integ_pm_deg da1_cm_pm_deg da1_dm_pm_deg da2_cm_pm_deg da2_dm_pm_deg da_pm_deg
+let igen_pm_a_deg = ac2.igen_pm_a_deg
+let igen_pm_b_deg = ac6.igen_pm_b_deg
+let da1_cm_pm_a_deg = ac2.da1_cm_pm_a_deg
+let da1_cm_pm_b_deg = ac6.da1_cm_pm_b_deg
+let da1_dm_pm_a_deg = ac4.da1_dm_pm_a_deg
+print igen_pm_a_deg igen_pm_b_deg da1_cm_pm_a_deg da1_cm_pm_b_deg da1_dm_pm_a_deg da1_dm_pm_b_deg
 .endc
 .end
