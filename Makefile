@@ -70,8 +70,8 @@ mirror:
 
 daoffset:
 	@mkdir -p doc/runs
-	@set -o pipefail; { $(call HEADER,kb_da1 schematic, 20 mismatch samples, every group alone and all together); \
-	status=0; $(SIM) da_offset_share --corner tt --samples 20 -j 4 $(QUIET); exit $$status; } | tee doc/runs/daoffset.txt
+	@set -o pipefail; { $(call HEADER,kb_da1 schematic, 100 mismatch samples, every group alone and all together); \
+	status=0; $(SIM) da_offset_share --corner tt --samples 100 -j 4 $(QUIET); exit $$status; } | tee doc/runs/daoffset.txt
 
 # input range and saturation margins of both transconductors at the supply ends
 dacm:

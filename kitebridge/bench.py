@@ -21,14 +21,15 @@ from kitebridge.waves import FOUT_PER_CORE
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("kb_igen", "kb_rbank", "kb_da", "kb_da1", "kb_integ", "kb_cmp", "kb_logic", "kb_ls")
 
-# Timing of a run: the supplies ramp up in RAMP and the loop settles within START (after a 0.5 us ramp the first
-# core period that is steady to 2 ppm starts at 3.3 us at tt, 4.1 us at ss_cold and 2.7 us at ff_hot). After each
+# Timing of a run: the supplies ramp up in RAMP and the loop settles within START. After a 0.5 us ramp the first
+# core periods steady to 2 ppm start at 2.9 us at tt, 4.2 us at ss_cold and 3.7 us at ff_hot; the ones before them
+# start at 1.9, 3.2 and 2.6 us and are 98, 8.7 and 3.4 ppm off, so a reading may start from 3.3 us on. After each
 # change of codes or bridge the run goes on for SETTLE and then reads the first whole core period that follows:
 # from one output edge to the fourth after it (two output periods, both halves of the chopping). The oscillator
 # keeps no state across a turn, so that period is the part's steady period; the next change follows right after
 # it, on the same running circuit.
 RAMP = 0.5e-6
-START = 4.5e-6
+START = 3.5e-6
 SETTLE = 0.4e-6
 # A period that starts 0.4 to 0.5 us after a step of the bridge is within 1 ppm for gamma and 18 to 35 ppm for
 # R_B and the wires (80 ppm at 0.2 us, 4 ppm from 0.7 us). After a change of the codes the period is 350 to 570

@@ -20,7 +20,7 @@ CELL = "kb_da1"
 GROUPS = {
     "pair": r"XM1[PN]",
     "chopper": r"XS[PN]\d",
-    "follower_sources": r"XMI[PN]",
+    "follower_sources": r"XM[IK][PN]",
     "sinks": r"XMS[PN]",
     "sink_resistors": r"XRS[PN]",
     "fold_cascodes": r"XMD[PN]",
