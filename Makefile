@@ -48,7 +48,7 @@ HEADER = echo "\# make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --
 SIM = signoff sim tb/blocks.toml
 QUIET = 2>&1 | grep -v '^Not a sign-off' || status=1
 
-BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start igen_dump integ_turn integ_stb da_dc da_chop da_stb da_bw da1_start da2_start logic_delay ls_levels
+BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start igen_fast igen_dump integ_turn integ_stb da_dc da_chop da_stb da_bw da1_start da2_start logic_delay ls_levels
 CORNERS := tt ss_cold ff_hot
 
 blocks:
@@ -103,7 +103,7 @@ trimcodes:
 yield: extract
 	@mkdir -p doc/runs
 	@set -o pipefail; { $(call HEADER,whole circuit with kb_igen extracted, 20 mismatch samples at tt); status=0; \
-	signoff sim signoff/kitebridge.toml trimmed --corner tt --samples 20 -j 6 $(QUIET); \
+	signoff sim signoff/kitebridge.toml trimmed --corner tt --samples 20 -j 5 $(QUIET); \
 	exit $$status; } | tee doc/runs/yield.txt
 
 records: blocks tfsweep mirror daoffset dacm crossings trimcodes yield
