@@ -44,7 +44,8 @@ gmid:
 # runs outside CI; each records its output, failures too, in doc/runs/, under a first line naming the target,
 # the commit and what was simulated. A record's recipe runs every bench and fails at the end if any failed.
 SHELL := /bin/bash
-HEADER = echo "\# make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist tb kitebridge layout signoff 2>/dev/null || echo ' with uncommitted changes'): $(1)"
+comma := ,
+HEADER = echo "\# make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist tb kitebridge layout signoff 2>/dev/null || echo ' with uncommitted changes'): $(1)$(if $(2),$(comma)$(2))$(if $(3),$(comma)$(3))$(if $(4),$(comma)$(4))"
 SIM = signoff sim tb/blocks.toml
 QUIET = 2>&1 | grep -v '^Not a sign-off' || status=1
 
