@@ -55,9 +55,9 @@ CORNERS := tt ss_cold ff_hot
 blocks:
 	@mkdir -p doc/runs
 	@set -o pipefail; { $(call HEADER,block benches on the schematic netlists); status=0; \
-	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-		$(SIM) $$bench --corner $$corner --samples 0 -j 1 $(QUIET); \
-	done; done; exit $$status; } | tee doc/runs/blocks.txt
+	for bench in $(BLOCK_BENCHES); do \
+		$(SIM) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 $(QUIET); \
+	done; exit $$status; } | tee doc/runs/blocks.txt
 
 tfsweep:
 	@mkdir -p doc/runs
