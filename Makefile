@@ -105,7 +105,14 @@ yield: extract
 	@mkdir -p doc/runs
 	@set -o pipefail; { $(call HEADER,whole circuit with kb_igen extracted, 20 mismatch samples at tt); status=0; \
 	signoff sim signoff/kitebridge.toml trimmed --corner tt --samples 20 -j 5 $(QUIET); \
-	exit $$status; } | tee doc/runs/yield.txt
+	$(YIELD_PARTS); exit $$status; } | tee doc/runs/yield.txt
+
+# every part of the trimmed bench's last run, one line each
+YIELD_PARTS = echo "\# each part, from build/signoff/kitebridge.sim.trimmed"; \
+	for part in $$(ls build/signoff/kitebridge.sim.trimmed/spec/trimmed | sort -V); do \
+		echo "$$part: $$(grep -E '^error|^(tf_code|tr_code|f0_err_pct|k_khz|nl_pct|d50_pct|d_gamma_pts) = ' \
+			build/signoff/kitebridge.sim.trimmed/spec/trimmed/$$part/command.log | tr '\n' ' ')"; \
+	done
 
 records: blocks tfsweep mirror daoffset dacm crossings trimcodes yield
 

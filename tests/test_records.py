@@ -1,3 +1,4 @@
+import re
 import json
 import math
 import shutil
@@ -252,3 +253,12 @@ def test_kit_coefficients(kit, tmp_path):
 def test_trimparts_exits_nonzero_without_a_report(tmp_path, capsys):
     assert records.main(["trimparts", "--report", str(tmp_path / "report.json")]) != 0
     assert "no signoff report" in capsys.readouterr().err
+
+
+def test_every_record_names_its_target_and_commit():
+    folder = Path(__file__).resolve().parent.parent / "doc" / "runs"
+    records_found = sorted(folder.glob("*.txt"))
+    assert records_found
+    for path in records_found:
+        first = path.read_text().splitlines()[0]
+        assert re.match(r"# make [a-z]+,? .*\b[0-9a-f]{7}\b", first), f"{path.name}: {first[:80]}"
