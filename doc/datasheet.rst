@@ -74,7 +74,7 @@ below). The duty compares V(EXC) with V(IBO), so W1 adds to R_B and W4 adds to R
 counts. W5 carries both currents below both resistors and cancels. A difference between W1 and W4 moves the duty
 by 0.21 points per Ohm at typical (0.19 at ss_cold, 0.23 at ff_hot), as R_B would. These figures come from the
 model with parameters from the block runs (model bench, wire_duty_pts_per_ohm, in the clean-clone .ci/run at
-commit 31b1154). Equal W1 and W4 leave the duty alone.
+commit ce25c6c). Equal W1 and W4 leave the duty alone.
 
 Trim
 ----
@@ -93,13 +93,13 @@ resistance. kitebridge/trim.py holds the procedure:
    reading is taken at the final TR because TR moves R_G1 and with it DA1's offset term in f0.
 6. Stop with an error when a code lies outside its array (TF 0 to 127, TR 0 to 31).
 
-At typical the trimmed bench found TF 58 and TR 15 and left f0 0.046% low; the slow part needed TF 10 and TR 28 and
-the fast part TF 122 and TR 2 (the clean-clone .ci/run at commit 31b1154, extracted kb_igen). The same procedure on
-200 model parts is recorded in doc/runs/trimparts.txt (`make trimparts`): all 200 parts trimmed, with f0 after trim
-at -0.011% on average, 0.103% sigma and -0.217 to +0.185% at the extremes, so none lies outside 0.3%. R_bo after
-trim is 0.31% low on average with 0.27% sigma, because the procedure takes the duty at R_B = R_bo as 50% where the
-part gives 49.4%. The spreads come from the model bench's corners and the trimmed bench's samples in the
-clean-clone .ci/run at commit 31b1154, and the record says which spread stands on what.
+At typical the trimmed bench found TF 58 and TR 15 and left f0 0.022% high; the slow part needed TF 10 and TR 27 and
+the fast part TF 123 and TR 2 (the clean-clone .ci/run at commit ce25c6c, extracted kb_igen). The same procedure on
+200 model parts is recorded in doc/runs/trimparts.txt (`make trimparts` at ba1371f, before the transconductor and
+duty repairs): all 200 parts trimmed, with f0 after trim at -0.011% on average, 0.103% sigma and -0.217 to +0.185%
+at the extremes, so none lay outside 0.3%. R_bo after trim was 0.31% low on average with 0.27% sigma, because the
+procedure takes the duty at R_B = R_bo as 50% where the part then gave 49.4%. With the duty centre now at 49.87 to
+50.05% at the three corners, the duty law puts that bias within 0.07% of R_bo; the record has not been made again.
 
 Trim register
 ~~~~~~~~~~~~~
@@ -134,11 +134,11 @@ all bits together.
 Results
 -------
 
-Every figure below comes from the clean-clone .ci/run at commit 31b1154, in ngspice on the kit's models: kb_igen as
-drawn by layout/kb_igen.py and extracted (capacitance), every other block as its schematic with estimated wire
-loads. Rows after trim are read on one part a corner (and one a mismatch sample), trimmed at its own process at 27
-C and 3.3 V. The model's figures come from kitebridge/model.py with its parameters from the block runs of the model
-bench at the same corner.
+Every figure below comes from the clean-clone .ci/run at commit ce25c6c, in ngspice on the kit's models: kb_igen as
+drawn by layout/kb_igen.py and extracted (capacitance, and wire resistance for its own match row), every other block
+as its schematic with estimated wire loads. Rows after trim are read on one part a corner (and one a mismatch
+sample), trimmed at its own process at 27 C and 3.3 V. The model's figures come from kitebridge/model.py with its
+parameters from the block runs of the model bench at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -152,99 +152,105 @@ bench at the same corner.
      - bench
    * - f0 after trim, 27 C and 3.3 V
      - within 0.3%
-     - -0.046%
-     - +0.099%
-     - +0.101%
+     - +0.022%
+     - +0.150%
+     - -0.113%
      - trimmed
    * - f0 at the corner against its trimmed value
      - within 5%
      - 0.000%
-     - +1.12%
-     - -1.99%
+     - +1.15%
+     - -2.07%
      - trimmed
    * - sensitivity k, R_B = R_bo
      - 90 to 110 kHz/1000 ppm
-     - 96.7
-     - 97.8
-     - 93.8
+     - 97.2
+     - 98.4
+     - 95.1
      - trimmed
    * - nonlinearity over +-2000 ppm (5 points)
      - at most 0.3% of span
-     - 0.120%
+     - 0.123%
      - 0.119%
-     - 0.137%
+     - 0.147%
      - trimmed
    * - duty centre, R_B = R_bo
      - 48 to 52%
-     - 49.38%
-     - 49.43%
-     - 49.29%
+     - 49.96%
+     - 50.05%
+     - 49.87%
      - trimmed
    * - duty slope over 0.9 to 1.1 R_bo
      - 1.8 to 2.2 points/%
      - 2.07
      - 2.07
-     - 2.05
+     - 2.07
+     - trimmed
+   * - duty at gamma +2000 less -2000 ppm (the project's own row, pending)
+     - within 0.2 points
+     - -0.26
+     - -0.21
+     - -0.37
      - trimmed
    * - 20 Ohm in every wire, gamma 2000 ppm
      - f within 0.1%
-     - +0.004%
+     - +0.006%
      - +0.003%
      - +0.007%
      - trimmed
    * - R_B 5% up at gamma 0
      - f within 0.1%
-     - +0.0006%
-     - +0.0013%
-     - +0.0005%
+     - -0.0016%
+     - -0.0013%
+     - -0.0014%
      - trimmed
    * - supply current, bridge included
      - at most 3.2 mA at tt
-     - 2.31 mA
-     - (2.30 mA)
-     - (2.28 mA)
+     - 2.62 mA
+     - (2.61 mA)
+     - (2.56 mA)
      - trimmed
    * - generator loop phase margin
      - at least 60 deg
-     - 68.7
-     - 71.6
-     - 66.5
+     - 67.0
+     - 70.0
+     - 64.9
      - stability
    * - integrator loop phase margin
      - at least 60 deg
-     - 81.7
-     - 89.0
-     - 70.8
+     - 81.3
+     - 88.5
+     - 70.4
      - stability
-   * - transconductor loop phase margin, worse of DA1 and DA2
+   * - transconductor loop phase margin, worst of DA1 and DA2 in both modes
      - at least 60 deg
-     - 61.7
-     - 61.8
-     - 64.2
+     - 65.6
+     - 67.6
+     - 65.0
      - stability
    * - start-up after a 10 us supply ramp
      - at most 50 us
-     - 11.0 us
-     - 11.7 us
+     - 9.0 us
      - 9.4 us
+     - 9.0 us
      - startup
    * - function untrimmed (TF 64, TR 16), transfer error
      - at most 25%
-     - 4.4%
-     - 10.5%
-     - 12.0%
+     - 4.5%
+     - 10.0%
+     - 13.5%
      - function
    * - model against transistors, gamma -2000, 0, +2000 ppm at TF 64, TR 16
      - within 0.5% of span
-     - 0.091%
-     - 0.060%
-     - 0.089%
+     - 0.084%
+     - 0.050%
+     - 0.193%
      - model
    * - noise floor at a 1 ms gate, model estimate from .noise (stretch)
      - 2 ppm of gamma
-     - 0.72 ppm
-     - 0.78 ppm
-     - 0.70 ppm
+     - 0.68 ppm
+     - 0.75 ppm
+     - 0.64 ppm
      - model
 
 Five fixed-seed mismatch samples at tt, each trimmed on its own (trimmed bench, same run):
@@ -258,24 +264,32 @@ Five fixed-seed mismatch samples at tt, each trimmed on its own (trimmed bench, 
      - five samples
    * - sensitivity
      - 90 to 110 kHz/1000 ppm
-     - 94.8 to 103.5
+     - 95.9 to 101.6
    * - nonlinearity
      - at most 0.3% of span
-     - 0.121 to 0.260%
+     - 0.125 to 0.255%
    * - duty centre
      - 48 to 52%
-     - 49.25 to 49.59%
+     - 49.82 to 50.25%
    * - f0 after trim (the project's own row)
      - within 0.3%
-     - -0.133 to +0.127%
+     - -0.144 to +0.132%
+   * - duty at +2000 less -2000 ppm (the project's own row, pending)
+     - within 0.2 points
+     - -0.26 to -0.36
+
+The same bench over 20 samples at tt (``make yield`` at 500fbaf, doc/runs/yield.txt) gave k 95.9 to 102.9, a
+nonlinearity of 0.123 to 0.276% of span, f0 after trim within -0.165 to +0.153% and the duty centre at 49.58 to
+50.33%.
 
 The trim register, in the same run: the self-checking Icarus bench found no failure on the RTL or on the netlist
 that synthesis makes of it (logic bench, 3210 checks each), and the routed block has no routing or antenna
 violation and 0.150 ns of worst slack (hold at the fast corner, 1.32 V and -40 C, with a 5% derate; setup slack
 is 10.2 ns at the slow corner, 1.08 V and 125 C, at 50 MHz) (flow bench).
 
-The supply current is judged at tt only; the other two corners are shown for information. The run took 95.6
-CPU-minutes for the whole signoff run, planted faults and the kb_igen checks included, and every row above is met.
+The supply current is judged at tt only; the other two corners are shown for information. The run took 144.4
+CPU-minutes for the whole signoff run, planted faults and the kb_igen checks included. Every locked row above is
+met; the project's own duty-against-gamma rows are not, and stand in signoff/pending.
 
 Curves
 ------
@@ -283,7 +297,8 @@ Curves
 .. figure:: f_gamma.png
 
    f against gamma over +-2000 ppm at the three corners, at mid-scale codes and at the model's own trimmed codes
-   (model, doc/runs/linearity.txt, `make linearity` at commit 31b1154).
+   (model, doc/runs/linearity.txt, `make linearity` at commit 31b1154, before the transconductor and duty
+   repairs).
 
 .. figure:: duty_rb.png
 
@@ -299,10 +314,12 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is an estimate: each
 block's .noise is taken in its static clocked states, and the model turns the densities into the two-sample
-deviation of gamma at each gate time. At a 1 ms gate it comes to 0.72 ppm of gamma at tt, 0.78 at ss_cold and 0.70
-at ff_hot (model bench, the clean-clone .ci/run at commit 31b1154), against the specification's stretch figure of 2
+deviation of gamma at each gate time. At a 1 ms gate it comes to 0.68 ppm of gamma at tt, 0.75 at ss_cold and 0.64
+at ff_hot (model bench, the clean-clone .ci/run at commit ce25c6c, each block's .noise at the bias that kb_igen
+gives it at the corner), against the specification's stretch figure of 2
 ppm. DA1's white noise, which the chopping folds down, leads at short gates, and the bridge's own 4kT R_B follows.
-Beyond about 10 ms the deviation flattens near 0.45 ppm, set by the flicker noise of the 2 I_0 sink, which the
+In the record of `make allan` at 31b1154, before the transconductor repairs, the deviation flattened beyond about
+10 ms near 0.45 ppm, set by the flicker noise of the 2 I_0 sink, which the
 chopping does not cancel, and of the window comparators.
 
 Layout
@@ -311,30 +328,38 @@ Layout
 .. figure:: kb_igen_layout.png
 
    kb_igen as drawn by layout/kb_igen.py: the op-amp, the R_ref array, the common-centroid PMOS mirror and the
-   switched sink. DRC and LVS clean in signoff/kb_igen.toml (the clean-clone .ci/run at commit 31b1154).
+   switched sink. DRC and LVS clean in signoff/kb_igen.toml (the clean-clone .ci/run at commit ce25c6c).
 
-The other blocks are not drawn yet. Every row above includes the drawn kb_igen, extracted.
+kb_igen carries two rows of its own. mirror_match reads I_B against I_Bo of the extracted cell with its wire
+resistance at equal loads: +5.1, +5.5 and +4.7 ppm at tt, ss_cold and ff_hot, against 240 ppm. mirror_centroid is
+the distance between the two legs' unit centroids on the drawing (layout/centroid.py): 0 um for the ABBA pattern
+with point-reflected twins, and 124 um for the planted drawing with each leg in one half, which LVS passes. The
+other blocks are not drawn yet. Every row above includes the drawn kb_igen, extracted.
 
 Open items
 ----------
 
-signoff/pending lists what is not met or not built, with its reason. At the clean-clone .ci/run at commit 31b1154
-it held:
+signoff/pending lists what is not met or not built, with its reason, and CI prints it. At the clean-clone .ci/run
+at commit ce25c6c it held these five rows, and nothing else was skipped or unmet:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 24 76
 
-   * - item
+   * - row
      - state
-   * - DA1 settling
-     - kb_da1 settles after a chop with a 6.2 to 8.8 ns time constant against the 5 ns aimed at (doc/runs/blocks.txt).
-       Every row it feeds is met; k at ff_hot (93.8) is the closest.
-   * - DA1 offset
-     - 0.416 mV sigma over 20 samples at tt (doc/runs/daoffset.txt) against the 0.2 mV aimed at. The mismatch
-       rows are met; one sample reaches 0.260% of span in nonlinearity.
-   * - second channel
-     - a second bridge channel is later work.
-   * - other blocks drawn
-     - only kb_igen is drawn; the rows include it extracted and the other blocks as schematics with estimated
-       wire loads.
+   * - second_channel
+     - A second bridge channel is later work.
+   * - da_settling
+     - DA1 settles after a chop with a 7.6, 6.7 and 9.9 ns time constant at tt, ss_cold and ff_hot (da_chop,
+       doc/runs/blocks.txt, schematic) against the 5 ns aimed at. Every locked row that it feeds is met.
+   * - da1_offset
+     - 0.488 mV sigma over 100 samples at tt (doc/runs/daoffset.txt, schematic) against 0.2 mV, after three
+       recorded attempts. The mismatch rows are met on all 20 samples of ``make yield``, with the nonlinearity up
+       to 0.276% of span.
+   * - kitebridge:spec:duty_gamma
+     - The duty moves by -0.26, -0.21 and -0.37 points from gamma -2000 to +2000 ppm at tt, ss_cold and ff_hot
+       (the project's own limit is 0.2), because DA1's chop settling loses charge in proportion to I_g.
+   * - kitebridge:spec:duty_gamma_mismatch
+     - -0.26 to -0.36 points over CI's five samples and -0.16 to -0.36 over the 20 samples of ``make yield``, for
+       the same cause.

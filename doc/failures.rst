@@ -340,3 +340,49 @@ point it rests off. A pull-down on GA alone dragged X through the Miller capacit
 tail current alone overshot VR to 2.7 V, and a tighter detector threshold fought the main loop near balance. The
 outputs now settle within 1.3 to 2.1 us (igen_fast, schematic); the boosted loop, which exists only during
 start-up, has 62.9 degrees or more on the schematic.
+
+A looser trtol for the whole-circuit runs
+-----------------------------------------
+Most of a whole-circuit run's time points fall in the 15 ns after each latch edge, where the logic and kb_igen's
+switches turn with 3 to 10 ps steps; between edges the steps reach the 5 ns limit, so a longer limit saved
+nothing. trtol=3 needs 27% fewer points, but in the trimmed bench it stopped with "timestep too small" in the trim's
+run after a code change at ss_cold and at ff_hot, and the rerun at trtol=1 cost more than was saved (627 and 656 s
+against 611 s at ss_cold). trtol=1 stays.
+
+DA1's common-mode boost loop
+----------------------------
+With both followers broken and driven in phase, DA1's boost loops had 40 to 46 degrees, and 36 once the input
+wells (0.24 pF a side) were in the schematic. R_G1 halves the differential loop's gain but carries nothing in
+common mode, so the common-mode loop ran near twice the differential crossover, and no setting of the lead
+compensation gave both 63 degrees in common mode and 30 MHz of bandwidth at ff_hot. Capacitors from the fold
+nodes weighting the compensation toward common mode cost margin in both modes. A larger input current for the
+gain ratio (350 uA) raised the offset from 0.448 to 0.538 mV. Two 1 pF capacitors from DP and DN to the shared
+sink gate VSB fixed it: in phase they lift VSB and the sinks take the common-mode signal off the fold, and in
+anti-phase VSB stays put.
+
+Longer devices in DA1
+---------------------
+An input device of L 2.5 um, tried for offset, took the common-mode margin from 55 to 35 degrees, because the
+pair's gm1/C_gs pole near 70 MHz sits inside both boost loops. Boost devices of L 4 um, tried to lift LA, doubled
+the gate load on LA and left 23 MHz of bandwidth. The pair stays at 1.5 um, and the fold node is set lower by a
+wide short replica diode instead.
+
+DA1's cascodes in triode
+------------------------
+The new saturation bench found the previous DA1 125 to 227 mV into triode at the supply ends: the fold cascode,
+because LA sits one boost V_GS above ground, the boost cascodes and the output mirror. A cascode bias drop across
+a resistor scales with VDD, so a level chosen at 3.6 V left XM2P in triode at 3.0 V. Wider 40u/0.5u cascodes, a
+120u/1u fold cascode and a lower fold node give every device 61 mV or more (da1_sat).
+
+Twenty offset samples misled
+----------------------------
+A DA1 variant read 0.353 mV against 0.416 mV for the previous one over 20 samples, and 0.538 against 0.448 mV over
+100. Resizing is judged on 100 samples, and make daoffset records 100.
+
+DA1's bias after a fast ramp
+----------------------------
+PB carried about 35 pF of source gates on a 40 uA diode and settled 3.6 us after the ramp. The PMOS sources now run
+at gm/ID 1.5, a quarter of the gate area, and DA1's output is within 0.1% 2.0 to 2.2 us after the ramp starts
+(da1_start). A 20 uA leg for the sink gate was slower, and a kick capacitor from VDD to VSB made the start slower
+too. The whole circuit still reads its first steady periods only from 2.9 to 4.2 us, so START went from 4.5 to
+3.5 us and not lower.

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from kitebridge import spice
 from kitebridge.bench import BenchError, corner_from_environment, emit
+from kitebridge.characterize import echoed
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tb" / "kb_da_offset.sp"
@@ -85,10 +86,7 @@ def offset(corner, folder, cells):
         log = spice.run(text + "\n", folder)
     except RuntimeError as error:
         raise BenchError(str(error)) from None
-    match = re.search(r"^vos_mv = ([-+0-9.eE]+)\s*$", log, re.M)
-    if not match:
-        raise BenchError(f"{folder}: the offset deck printed no vos_mv")
-    return float(match.group(1))
+    return echoed(log, ["vos_mv"], folder)["vos_mv"]
 
 
 def main():

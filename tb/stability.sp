@@ -10,8 +10,9 @@
 .include ../netlist/kb_cmp.sp
 
 * 1 TOhm from every node to ground (1 pA, nothing at the frequencies read): without it the operating point failed
-* at ss_cold once the second comparator loaded the integrator's fixture, through gmin and source stepping
-.option rshunt=1e12
+* at ss_cold once the second comparator loaded the integrator's fixture, through gmin and source stepping. KLU
+* takes a third off the run with the two extracted kb_igen instances, for the same figures.
+.option rshunt=1e12 klu
 
 vdd vdd 0 {vdd}
 .param vac=1 iac=0 phase=1 phhi=0 ckhi=1

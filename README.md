@@ -48,64 +48,80 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 
 ## Results
 
-kb_igen's figures come from its drawn and extracted netlist (capacitance), and every other block's from its
-schematic, in ngspice on the kit's models, in the run of .ci/run on a clean clone at commit 31b1154
-(`signoff run signoff/kitebridge.toml` and `signoff run signoff/kb_igen.toml`, both SIGNOFF PASS). Each row names
-its bench. The model's rows come from kitebridge/model.py with its parameters from the model bench's block runs.
-doc/datasheet.rst gives the same figures with the trim procedure and the curves.
+kb_igen's figures come from its drawn and extracted netlist (wire resistance for its own match row, capacitance
+elsewhere), and every other block's from its schematic, in ngspice on the kit's models, in the run of .ci/run on a
+clean clone at commit ce25c6c (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
+signoff/kitebridge.toml`, SIGNOFF OPEN with every locked row met and the project's two duty-against-gamma rows on
+the pending list). Each row names its bench. The model's rows come from kitebridge/model.py with its parameters
+from the model bench's block runs. doc/datasheet.rst gives the same figures with the trim procedure and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| function, transfer error untrimmed | at most 25% | 4.43% | 10.5% | 12.0% | function |
-| f0 after trim, 27 C, 3.3 V | within 0.3% | -0.046% (TF 58, TR 15) | +0.099% (TF 10, TR 28) | +0.101% (TF 122, TR 2) | trimmed |
-| f0 drift at the corner | within 5% | 0.000% | +1.12% | -1.99% | trimmed |
-| supply current, bridge included | at most 3.2 mA | 2.31 mA | 2.30 mA | 2.28 mA | trimmed |
-| sensitivity | 90 to 110 kHz/1000 ppm | 96.7 | 97.8 | 93.8 | trimmed |
-| nonlinearity | at most 0.3% of span | 0.120% | 0.119% | 0.137% | trimmed |
-| duty centre | 48 to 52% | 49.38% | 49.43% | 49.29% | trimmed |
-| duty slope | 1.8 to 2.2 points/% | 2.07 | 2.07 | 2.05 | trimmed |
-| 20 Ohm wires | within 0.1% | +0.0043% | +0.0033% | +0.0071% | trimmed |
-| R_B 5% up at gamma 0 | within 0.1% | +0.0006% | +0.0013% | +0.0005% | trimmed |
-| generator loop margin | at least 60 deg | 68.7 | 71.6 | 66.5 | stability |
-| integrator loop margin | at least 60 deg | 81.7 | 89.0 | 70.8 | stability |
-| transconductor loop margin, worse of two | at least 60 deg | 61.7 | 61.8 | 64.2 | stability |
-| start-up from a 10 us ramp | at most 50 us | 11.0 us | 11.7 us | 9.4 us | startup |
-| sensitivity, 5 samples at tt | 90 to 110 | 94.8 to 103.5 | | | trimmed |
-| nonlinearity, 5 samples at tt | at most 0.3% | 0.121 to 0.260% | | | trimmed |
-| duty centre, 5 samples at tt | 48 to 52% | 49.25 to 49.59% | | | trimmed |
-| f0 after trim, 5 samples at tt (own row) | within 0.3% | -0.133 to +0.127% | | | trimmed |
-| mirror match of the extracted kb_igen (own row) | within 240 ppm | 0 ppm | 0 ppm | 0 ppm | match (kb_igen.toml) |
-| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.091% | 0.060% | 0.089% | model |
-| noise floor at a 1 ms gate, model estimate from .noise (stretch) | 2 ppm of gamma | 0.72 ppm | 0.78 ppm | 0.70 ppm | model |
+| function, transfer error untrimmed | at most 25% | 4.51% | 9.96% | 13.5% | function |
+| f0 after trim, 27 C, 3.3 V | within 0.3% | +0.022% (TF 58, TR 15) | +0.150% (TF 10, TR 27) | -0.113% (TF 123, TR 2) | trimmed |
+| f0 drift at the corner | within 5% | 0.000% | +1.15% | -2.07% | trimmed |
+| supply current, bridge included | at most 3.2 mA | 2.62 mA | 2.61 mA | 2.56 mA | trimmed |
+| sensitivity | 90 to 110 kHz/1000 ppm | 97.2 | 98.4 | 95.1 | trimmed |
+| nonlinearity | at most 0.3% of span | 0.123% | 0.119% | 0.147% | trimmed |
+| duty centre | 48 to 52% | 49.96% | 50.05% | 49.87% | trimmed |
+| duty slope | 1.8 to 2.2 points/% | 2.07 | 2.07 | 2.07 | trimmed |
+| 20 Ohm wires | within 0.1% | +0.0056% | +0.0029% | +0.0071% | trimmed |
+| R_B 5% up at gamma 0 | within 0.1% | -0.0016% | -0.0013% | -0.0014% | trimmed |
+| duty at +2000 less -2000 ppm (own row, pending) | within 0.2 points | -0.26 | -0.21 | -0.37 | trimmed |
+| generator loop margin | at least 60 deg | 67.0 | 70.0 | 64.9 | stability |
+| integrator loop margin | at least 60 deg | 81.3 | 88.5 | 70.4 | stability |
+| transconductor loop margin, worst of both, both modes | at least 60 deg | 65.6 | 67.6 | 65.0 | stability |
+| start-up from a 10 us ramp | at most 50 us | 9.0 us | 9.4 us | 9.0 us | startup |
+| sensitivity, 5 samples at tt | 90 to 110 | 95.9 to 101.6 | | | trimmed |
+| nonlinearity, 5 samples at tt | at most 0.3% | 0.125 to 0.255% | | | trimmed |
+| duty centre, 5 samples at tt | 48 to 52% | 49.82 to 50.25% | | | trimmed |
+| f0 after trim, 5 samples at tt (own row) | within 0.3% | -0.144 to +0.132% | | | trimmed |
+| duty against gamma, 5 samples at tt (own row, pending) | within 0.2 points | -0.26 to -0.36 | | | trimmed |
+| mirror match of the extracted kb_igen with wire resistance (own row) | within 240 ppm | +5.1 ppm | +5.5 ppm | +4.7 ppm | match (kb_igen.toml) |
+| distance of the mirror legs' unit centroids (own row) | at most 1 um | 0 um | | | centroid (kb_igen.toml) |
+| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.084% | 0.050% | 0.193% | model |
+| noise floor at a 1 ms gate, model estimate from .noise (stretch) | 2 ppm of gamma | 0.68 ppm | 0.75 ppm | 0.64 ppm | model |
 | trim register bench, RTL and gates in Icarus | no failure | 0 | | | logic |
 | trim register routed, worst slack at slow and fast with 5% derate | at least 0 ns | 0.150 ns | | | flow |
 | trim register routing and antenna violations | none | 0 | | | flow |
 
 The trimmed bench trims each part once, at its corner's process and 27 C, 3.3 V, and reads every gamma, R_B and
-wire step of the part on the same running circuit, one core period a reading. The margins we aim for are k within
-95 to 105, nonlinearity at most 0.15% of span, f0 drift within 3% and the duty centre within 49 to 51%: k at
-ff_hot (93.8) and the nonlinearity of one mismatch sample (0.260%) are inside their limits but outside those
-margins, which DA1's settling (6.2 to 8.8 ns against 5 ns) and offset (0.416 mV sigma against 0.2 mV) explain;
-both stand in signoff/pending.
+wire step of the part on the same running circuit, one core period a reading. Over 20 trimmed samples at tt
+(`make yield`, doc/runs/yield.txt) the nonlinearity reaches 0.276% of span, so DA1's offset (0.488 mV sigma
+against the 0.2 mV aimed at) leaves that row little room. DA1's settling after a chop (6.7 to 9.9 ns against 5 ns)
+makes the duty move with gamma by more than the project's 0.2 points. Both stand in signoff/pending.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took 1198 s and the table 95.6 CPU-minutes, extraction and the kb_igen checks included
-(trimmed 51.8, model 21.3 with the planted fault's rerun, function 10.4 with its fault's rerun, startup 8.2,
-kb_igen's match bench 1.8, flow 0.6, stability 0.5, logic 0.1, DRC, LVS and extraction 0.9). The next clean-clone
-run, at ba1371f with the same benches, took 1297 s and 104.4 CPU-minutes (trimmed 56.4, model 23.8), and the one
-at 3491e57 1355 s and 109.6 CPU-minutes (trimmed 60.2, model 23.3), so the table moves by about 15% from run to run
-on this machine. CI may run on 2 cores within 120 minutes, so the whole signoff
-run must stay within 120 CPU-minutes.
+the whole of .ci/run took 1471 s, and its table came to 144.4 CPU-minutes:
 
-`make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit 7903d49:
+| bench | runs | CPU-minutes |
+|---|---|---|
+| trimmed | 8 | 77.2 |
+| model, with its planted fault's rerun | 4 | 22.3 |
+| function, with its planted fault's rerun | 4 | 15.0 |
+| startup | 3 | 14.4 |
+| stability, with its planted fault's three reruns | 6 | 11.2 |
+| flow | 1 | 1.3 |
+| kb_igen's match bench | 3 | 0.7 |
+| kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 1.9 |
+| logic, extraction for the whole circuit and the rest | | 0.4 |
+
+Earlier runs moved by about 15% from run to run on this machine. CI may run on 2 cores and stops at 120 minutes,
+which the run above keeps, but we aim at 100 CPU-minutes to leave room for the second channel, and the run above
+is past that aim. Most of a whole-circuit run's time points fall in the 15 ns after each latch edge
+(doc/failures.rst).
+
+`make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit ce25c6c:
 
 | gamma (ppm) | R_B (Ohm) | f (kHz) | duty (%) |
 |---|---|---|---|
-| -2000 | 1000 | 788.24 | 51.87 |
-| 0 | 1000 | 980.90 | 51.61 |
-| +2000 | 1000 | 1171.71 | 51.36 |
-| 0 | 950 | 980.89 | 41.17 |
-| 0 | 1050 | 980.92 | 62.06 |
+| -2000 | 1000 | 787.14 | 52.33 |
+| 0 | 1000 | 980.73 | 52.18 |
+| +2000 | 1000 | 1172.42 | 52.04 |
+| 0 | 950 | 980.72 | 41.73 |
+| 0 | 1050 | 980.75 | 62.64 |
+
+Untrimmed, R_bo at TR 16 lies about 1% under 1 kOhm, so the duty sits above 50% at R_B = 1 kOhm.
 
 ## Use
 
@@ -115,7 +131,9 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sim BENCH=trimmed CORNER=ss_cold` runs one bench at one corner. `make records` runs the block benches and
-sweeps that CI does not, and records their output in doc/runs/. `make linearity` (41 gamma and 21 R_B points),
+sweeps that CI does not, and records their output in doc/runs/, among them `make yield` (the trimmed bench over 20
+mismatch samples at tt, each part listed) and `make daoffset` (DA1's offset with each device group's mismatch
+alone, 100 samples). `make linearity` (41 gamma and 21 R_B points),
 `make allan` (noise against gate time) and `make trimparts` (the trim on 200 model parts, with spreads read from a
 signoff run's report) record the model's figures there too, and `make plots` draws the datasheet's curves from
 those records. `make flow` runs kb_trim through the kit's stock OpenROAD flow. `make test` draws kb_igen (`make layout`), extracts
@@ -135,7 +153,7 @@ SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages (numpy, scipy, 
 |---|---|
 | netlist/ | one block a file, and kb_core.sp |
 | tb/ | benches, the bench bridge tb/kb_bridge.sp, and tb/blocks.toml for the block benches |
-| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
+| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), DA1's offset by device group (daoffset.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
 | rtl/ | the trim register kb_trim.sv and its self-checking Icarus bench |
 | flow/ | the script, configuration and constraints that take kb_trim through OpenROAD-flow-scripts |
 | layout/ | the KLayout script that draws kb_igen, the merge of its extracted fingers, our own check of two layout rules |
