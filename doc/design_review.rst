@@ -30,7 +30,7 @@ section after the table gives every row the case or the argument that shows it c
      - ``make tfsweep`` (all 128 codes at tt, ss, ff, 27 C, 3.3 V), the trimmed bench at every corner,
        tests/test_trim.py
      - doc/runs/tfsweep.txt: 0.789 to 1.250 of code 58 at all three, largest step 0.465%, DNL at most 0.19 LSB,
-       monotonic. Trimmed bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): TF 58 at tt (f0 +0.022%), TF 10
+       monotonic. Trimmed bench (clean-clone .ci/run at 22692d9, extracted kb_igen): TF 58 at tt (f0 +0.022%), TF 10
        at ss_cold, TF 123 at ff_hot.
    * - DR-2
      - At ss_cold the loop delay reaches 10.5 ns and more once DA1's settling after a chop is counted, which puts
@@ -43,7 +43,7 @@ section after the table gives every row the case or the argument that shows it c
      - doc/runs/blocks.txt: the integrator lag of 1.2 to 1.5 ns meets its share. The second comparator's delay is
        3.4 to 5.3 ns and its offset -1.3 to +0.2 mV at tt, ss_cold and ff_hot (CUT-2). kb_da1 settles with a 6.2
        to 9.9 ns time constant, over its 5 ns share (CUT-1, signoff/pending da_settling). Trimmed bench at
-       ss_cold (clean-clone .ci/run at ce25c6c, extracted kb_igen): nonlinearity 0.119% of span.
+       ss_cold (clean-clone .ci/run at 22692d9, extracted kb_igen): nonlinearity 0.119% of span.
    * - DR-3
      - The output edge follows the latch, but the triangle turns t_sw + tau_int later and the phase comparator
        adds its delay, so the duty moves by (t_C3 + t_sw + tau_int) / T_half.
@@ -52,7 +52,7 @@ section after the table gives every row the case or the argument that shows it c
        match C3's path (SR-8), so both halves of FOUT carry the same delay.
      - The trimmed bench prints vertex_ns, the time from the falling output edge (the latch edge) to the
        triangle's vertex, beside d50_pct.
-     - Trimmed bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): 49.96% at tt, 50.05% at ss_cold and 49.87%
+     - Trimmed bench (clean-clone .ci/run at 22692d9, extracted kb_igen): 49.96% at tt, 50.05% at ss_cold and 49.87%
        at ff_hot. vertex_ns is -5.52, -6.37 and -5.38 ns, since the output edge now follows the vertex by the
        chains' delay.
    * - DR-4
@@ -81,7 +81,7 @@ section after the table gives every row the case or the argument that shows it c
      - duty_slope near its limit
      - DA2's output mirror ratio nout is 1.05.
      - The trimmed bench at every corner
-     - Trimmed bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): 2.069 (tt), 2.070 (ss_cold) and 2.069
+     - Trimmed bench (clean-clone .ci/run at 22692d9, extracted kb_igen): 2.069 (tt), 2.070 (ss_cold) and 2.069
        (ff_hot) points per 1%.
    * - DR-7
      - Trimming inside every bench with a transient for each gamma or R_B point needs about 182 whole-circuit
@@ -97,7 +97,7 @@ section after the table gives every row the case or the argument that shows it c
      - f0 off after trim
      - The duty is read at TR 16, TR is set, and the second frequency reading is taken at the final TR.
      - tests/test_trim.py (test_both_frequencies_read_at_the_final_tr), the trimmed bench
-     - Passes. Trimmed bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): f0 +0.022% after trim at tt.
+     - Passes. Trimmed bench (clean-clone .ci/run at 22692d9, extracted kb_igen): f0 +0.022% after trim at tt.
    * - Case 1
      - The trim register resets to the typical codes and loads only on a strobe, so a trimmed part loses both
        codes at every power-up.
@@ -107,7 +107,7 @@ section after the table gives every row the case or the argument that shows it c
        others), at power-up and in mid-cycle, and fails on any unknown output.
      - The logic bench (RTL and the synthesised netlist in Icarus) and the planted fault
        tests/faults/trim_reset_typical.patch, which keeps the typical codes after reset
-     - Logic bench (clean-clone .ci/run at ce25c6c): 3210 checks each on RTL and gates, no failure; the planted
+     - Logic bench (clean-clone .ci/run at 22692d9): 3210 checks each on RTL and gates, no failure; the planted
        fault fails logic_bench in the same run's fault check.
    * - Case 2
      - A straight line through readings at TF 32 and 96 misses the period's curvature (the DA1 offset term grows
@@ -116,7 +116,7 @@ section after the table gives every row the case or the argument that shows it c
      - The first reading at the reset code predicts the code, and the second reading, taken at that code, sets
        the last few steps, so the extrapolation spans a few steps only.
      - tests/test_trim.py (test_slow_part_with_offset_term), the project's row f0_trim_mismatch
-     - The synthetic slow part trims within 0.25%. Trimmed bench (clean-clone .ci/run at ce25c6c, extracted
+     - The synthetic slow part trims within 0.25%. Trimmed bench (clean-clone .ci/run at 22692d9, extracted
        kb_igen), five samples at tt: -0.144 to +0.132%.
    * - RV-1
      - An ss part needs 0.827 of typical R_ref, and DA1's offset lowers f0 by rho^2. At 0.25 mV sigma the 3-sigma
@@ -128,7 +128,7 @@ section after the table gives every row the case or the argument that shows it c
      - The trimmed bench at every corner printing the codes; five samples at ss_cold and ff_hot recorded once;
        ``make tfsweep``
      - TF sweep of the resized array (commit b038d31): 0.789 to 1.250 at tt, ss and ff, largest step 0.465%, DNL at
-       most 0.19 LSB. Trimmed bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): TF 10 at ss_cold, 58 at tt
+       most 0.19 LSB. Trimmed bench (clean-clone .ci/run at 22692d9, extracted kb_igen): TF 10 at ss_cold, 58 at tt
        and 123 at ff_hot; the five tt samples trim to TF 52 to 60. Five samples (schematic, ``make trimcodes``,
        doc/runs/trimcodes.txt): TF 8 to 11 at ss_cold and 118 to 123 at ff_hot, f0 after trim -0.148 to +0.215%.
    * - RV-2
@@ -139,7 +139,7 @@ section after the table gives every row the case or the argument that shows it c
        reaches 0.41 mV in two passes and 0.49 mV over 100 samples after the third (SR-2); the row stays in
        signoff/pending (da1_offset).
      - ``make daoffset``; nonlinearity_mismatch and sensitivity_mismatch in CI; ``make yield``
-     - doc/runs/daoffset.txt: 0.488 mV sigma over 100 samples at tt. Trimmed bench (clean-clone .ci/run at ce25c6c,
+     - doc/runs/daoffset.txt: 0.488 mV sigma over 100 samples at tt. Trimmed bench (clean-clone .ci/run at 22692d9,
        extracted kb_igen), five samples at tt: nonlinearity 0.125 to 0.255% of span, k 95.9 to 101.6; both rows met.
    * - RV-3
      - The first cut's benches took 352 CPU-minutes in the cputime table of a clean-clone run, about three hours
@@ -159,7 +159,7 @@ section after the table gives every row the case or the argument that shows it c
      - supply_current past 3.2 mA
      - DA1 may add at most 0.8 mA, and the macro stays within 2.9 mA at tt.
      - The trimmed bench's idd_ma at tt
-     - Trimmed bench at tt (clean-clone .ci/run at ce25c6c, extracted kb_igen): 2.62 mA with the repaired DA1, which
+     - Trimmed bench at tt (clean-clone .ci/run at 22692d9, extracted kb_igen): 2.62 mA with the repaired DA1, which
        draws 0.89 mA (da_dc), and the second comparators (1.84 mA with the first cut's blocks).
    * - RV-5
      - Counting DA1's settling in the loop delay t_d would miss f0 by 2 tau_DA / T_half, since at gamma 0 nothing
@@ -168,7 +168,7 @@ section after the table gives every row the case or the argument that shows it c
      - t_d = t_cmp + t_latch + t_sw + tau_int, and DA1's settling is a factor (1 - 2 tau_DA / T_half) on I_g.
      - The model bench's agreement row at every corner
      - kitebridge/model.py puts DA1's lag behind the offset current's reversal (7.4 to 8.3 ns, measured in the model
-       bench's drive deck) on I_g alone. Model bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): the
+       bench's drive deck) on I_g alone. Model bench (clean-clone .ci/run at 22692d9, extracted kb_igen): the
        model's f lies within 0.084, 0.050 and 0.193% of span of the transistors' at tt, ss_cold and ff_hot.
    * - CUT-1
      - An ac run of DA1 in its chop set-up gives a closed-loop bandwidth of 9.3 MHz at tt, 12.5 MHz at ss_cold
@@ -180,7 +180,7 @@ section after the table gives every row the case or the argument that shows it c
        MHz, 65.0 degrees or more, but tau 6.7 to 9.9 ns (da_bw, da_stb, da_chop, doc/runs/blocks.txt).
      - A kb_da ac bench printing the bandwidth; the trimmed bench at every corner
      - da_bw and da_stb at every corner (doc/runs/blocks.txt, schematic). Trimmed bench (clean-clone .ci/run at
-       ce25c6c, extracted kb_igen): k 97.2, 98.4 and 95.1 at tt, ss_cold and ff_hot, nonlinearity 0.119 to 0.147% of
+       22692d9, extracted kb_igen): k 97.2, 98.4 and 95.1 at tt, ss_cold and ff_hot, nonlinearity 0.119 to 0.147% of
        span; both rows met. The 5 ns settling stays in signoff/pending (da_settling).
    * - CUT-2
      - kb_cmp's systematic offset moves with the corner: C1 fires 14.7 ns late at ff_hot and 2.2 ns early at
@@ -190,7 +190,7 @@ section after the table gives every row the case or the argument that shows it c
        fast one. The second cut, now in kb_core, meets both.
      - ``make blocks`` (cmp_delay at tt, ss_cold and ff_hot); the trimmed bench's f0_drift_pct
      - Second cut in cmp_delay: offset -1.3 to +0.2 mV and delay 3.4 to 5.3 ns at tt, ss_cold and ff_hot
-       (doc/runs/blocks.txt, schematic); trimmed bench (clean-clone .ci/run at ce25c6c, extracted kb_igen): f0 drift
+       (doc/runs/blocks.txt, schematic); trimmed bench (clean-clone .ci/run at 22692d9, extracted kb_igen): f0 drift
        +1.15% at ss_cold and -2.07% at ff_hot.
    * - SR-1
      - tb/stability.sp broke only the P follower's boost loop while the N side stayed closed, so its 61.7 degrees
@@ -205,7 +205,7 @@ section after the table gives every row the case or the argument that shows it c
        cascoded follower sources and 338 fF with a 13 kOhm lead zero.
      - stability bench in CI (kb_igen biases, every loop in both switch states), da_stb block bench, the planted
        fault tests/faults/da1_cm_damping.patch
-     - Stability bench (clean-clone .ci/run at ce25c6c, kb_igen extracted): DA1 and DA2 together 65.6, 67.6 and 65.0
+     - Stability bench (clean-clone .ci/run at 22692d9, kb_igen extracted): DA1 and DA2 together 65.6, 67.6 and 65.0
        degrees at tt, ss_cold and ff_hot, the worse of both modes and both switch states. da_stb
        (doc/runs/blocks.txt, schematic): DA1 65.6/66.1, 67.6/67.6 and 65.8/65.0 degrees in common/differential mode,
        DA2 80.4/90.3, 83.1/92.0 and 77.3/88.6. The planted fault fails stability_da at 48.3 to 57.4 degrees in the
@@ -265,7 +265,7 @@ section after the table gives every row the case or the argument that shows it c
        distance between the two legs' unit centroids on the drawing (layout/centroid.py).
      - mirror_match and mirror_centroid in CI, the planted fault tests/faults/igen_mirror_halves.patch,
        tests/test_centroid.py
-     - Clean-clone .ci/run at ce25c6c (kb_igen.toml, SIGNOFF PASS): mirror_match +4.7 to +5.5 ppm with the wire
+     - Clean-clone .ci/run at 22692d9 (kb_igen.toml, SIGNOFF PASS): mirror_match +4.7 to +5.5 ppm with the wire
        resistance, mirror_centroid 0 um. The planted halves pass LVS, read 124 um and fail mirror_centroid.
    * - SR-6
      - tb/startup.sp ran to 20 us and took the final frequency from its last two core periods, so a slow tail
@@ -274,7 +274,7 @@ section after the table gives every row the case or the argument that shows it c
      - The bench fails unless the last whole core periods agree to within 1e-3 of the period over the loop's
        slowest time constant (2 us, kb_igen's start), so the final frequency is known to a tenth of the 1% bound.
      - startup in CI, tests/test_bench.py (test_settle_time_fails_on_a_moving_tail)
-     - Startup (clean-clone .ci/run at ce25c6c): 8.96, 9.41 and 9.05 us at tt, ss_cold and ff_hot, with the last
+     - Startup (clean-clone .ci/run at 22692d9): 8.96, 9.41 and 9.05 us at tt, ss_cold and ff_hot, with the last
        periods steady; the pytest case with a slow tail fails as it must.
    * - SR-7
      - The noise decks and the stability fixtures biased DA1, DA2 and the comparators from ideal 10 uA sources,
@@ -284,7 +284,7 @@ section after the table gives every row the case or the argument that shows it c
      - The model bench hands the drive run's measured bias currents to its noise decks and r_l2 to its loop deck.
        The stability bench biases every fixture from a second, closed kb_igen.
      - model and stability benches in CI
-     - Model bench (clean-clone .ci/run at ce25c6c): the model's f within 0.084, 0.050 and 0.193% of span of the
+     - Model bench (clean-clone .ci/run at 22692d9): the model's f within 0.084, 0.050 and 0.193% of span of the
        transistors' at tt, ss_cold and ff_hot, noise 0.68, 0.75 and 0.64 ppm at a 1 ms gate, each noise deck at the
        bias that the drive run measured. kb_igen's bias outputs are 9.93, 8.30 and 11.78 uA (igen_dc,
        doc/runs/blocks.txt).
@@ -297,7 +297,7 @@ section after the table gives every row the case or the argument that shows it c
        path. The duty must also not read gamma: the project's rows duty_gamma and duty_gamma_mismatch hold the duty
        at +2000 ppm less that at -2000 ppm within 0.2 points.
      - trimmed bench in CI (d50_pct, d_gamma_pts), logic_delay block bench
-     - Trimmed bench (clean-clone .ci/run at ce25c6c): duty centre 49.96, 50.05 and 49.87% at tt, ss_cold and ff_hot
+     - Trimmed bench (clean-clone .ci/run at 22692d9): duty centre 49.96, 50.05 and 49.87% at tt, ss_cold and ff_hot
        and 49.82 to 50.25% over the five samples. d_gamma_pts is -0.26, -0.21 and -0.37 points, so duty_gamma and
        duty_gamma_mismatch stand in signoff/pending (DA1's chop settling, da_settling).
    * - SR-9
@@ -309,10 +309,11 @@ section after the table gives every row the case or the argument that shows it c
        reached, because the first whole periods after the oscillation starts are still 9 to 100 ppm off. The whole
        signoff run must stay within 100 CPU-minutes of the clean-clone table.
      - .ci/run's CPU-time table; igen_fast and da1_start block benches
-     - Clean-clone .ci/run at ce25c6c: 1471 s wall on this 8-core machine and 144.4 CPU-minutes in its table
-       (trimmed 77.2, model 22.3, function 15.0, startup 14.4, stability 11.2 with its planted fault's three
-       reruns). That is within CI's 120 minutes on two cores but not within the 100 CPU-minutes aimed at, so this
-       case stays open. Most of a run's time points lie in the 15 ns after each latch edge (doc/failures.rst).
+     - Clean-clone .ci/run at 22692d9: 1282 s wall on this 8-core machine and 119.6 CPU-minutes in its table
+       (trimmed 65.8, model 19.0, function 12.8, startup 11.7, stability 6.7 with its planted fault's three
+       reruns); the run at ce25c6c, the same but for the stability bench's solver, took 144.4. Both are within
+       CI's 120 minutes on two cores, but not within the 100 CPU-minutes aimed at, so this case stays open. Most
+       of a run's time points lie in the 15 ns after each latch edge (doc/failures.rst).
    * - SR-10
      - DR-3, DR-6 and DR-8 quoted figures of no named run, the datasheet's open items named what signoff/pending did
        not hold, the records in doc/runs/ named neither target nor commit, and a failed record run did not fail
@@ -388,7 +389,7 @@ failed on a real circuit, or the argument why its figure moves with the fault it
      - The planted fault tests/faults/igen_mirror_pattern.patch draws ABBB for ABBA and LVS fails.
    * - kb_igen: mirror_match
      - Read with the wire resistance of the extracted cell (+4.7 to +5.5 ppm at the three corners in the clean-clone
-       .ci/run at ce25c6c). A mirror unit drawn on the wrong leg moves it by about 10000 ppm, and a leg whose wiring
+       .ci/run at 22692d9). A mirror unit drawn on the wrong leg moves it by about 10000 ppm, and a leg whose wiring
        drops more than the other's moves it by its drop over the units' V_GS - V_T.
    * - kb_igen: mirror_centroid
      - The planted fault tests/faults/igen_mirror_halves.patch draws each leg in one half; LVS passes, and the row

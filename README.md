@@ -50,7 +50,7 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 
 kb_igen's figures come from its drawn and extracted netlist (wire resistance for its own match row, capacitance
 elsewhere), and every other block's from its schematic, in ngspice on the kit's models, in the run of .ci/run on a
-clean clone at commit ce25c6c (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
+clean clone at commit 22692d9 (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
 signoff/kitebridge.toml`, SIGNOFF OPEN with every locked row met and the project's two duty-against-gamma rows on
 the pending list). Each row names its bench. The model's rows come from kitebridge/model.py with its parameters
 from the model bench's block runs. doc/datasheet.rst gives the same figures with the trim procedure and the curves.
@@ -92,22 +92,24 @@ against the 0.2 mV aimed at) leaves that row little room. DA1's settling after a
 makes the duty move with gamma by more than the project's 0.2 points. Both stand in signoff/pending.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took 1471 s, and its table came to 144.4 CPU-minutes:
+the whole of .ci/run took 1282 s, and its table came to 119.6 CPU-minutes:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| trimmed | 8 | 77.2 |
-| model, with its planted fault's rerun | 4 | 22.3 |
-| function, with its planted fault's rerun | 4 | 15.0 |
-| startup | 3 | 14.4 |
-| stability, with its planted fault's three reruns | 6 | 11.2 |
-| flow | 1 | 1.3 |
+| trimmed | 8 | 65.8 |
+| model, with its planted fault's rerun | 4 | 19.0 |
+| function, with its planted fault's rerun | 4 | 12.8 |
+| startup | 3 | 11.7 |
+| stability, with its planted fault's three reruns | 6 | 6.7 |
+| flow | 1 | 0.8 |
 | kb_igen's match bench | 3 | 0.7 |
 | kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 1.9 |
 | logic, extraction for the whole circuit and the rest | | 0.4 |
 
-Earlier runs moved by about 15% from run to run on this machine. CI may run on 2 cores and stops at 120 minutes,
-which the run above keeps, but we aim at 100 CPU-minutes to leave room for the second channel, and the run above
+The run before it, at ce25c6c with the same benches but the stability bench on ngspice's own solver, gave the same
+figures to the printed digit and took 1471 s and 144.4 CPU-minutes (trimmed 77.2, stability 11.2), so the table
+moves by 15% and more from run to run on this machine. CI may run on 2 cores and stops at 120
+minutes, which both runs keep, but we aim at 100 CPU-minutes to leave room for the second channel, and the run above
 is past that aim. Most of a whole-circuit run's time points fall in the 15 ns after each latch edge
 (doc/failures.rst).
 
