@@ -183,10 +183,9 @@ let da1_dm_pm_a_deg = 180 + da1_dm_ph_a
 let da2_dm_pm_a_deg = 180 + da2_dm_ph_a
 
 
-* PH high and CK low
+* PH high and CK low: common mode, and the single loops
 alterparam phhi=1
 alterparam ckhi=0
-* PH high and CK low: common mode, and the single loops
 alterparam phase=1
 alterparam vac=1
 alterparam iac=0
