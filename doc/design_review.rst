@@ -366,8 +366,8 @@ failed on a real circuit, or the argument why its figure moves with the fault it
        current-carrying side of a wire would put that wire's drop (4 mV for 20 Ohm at 200 uA) into DA1's input,
        five times the 0.8 mV that gamma gives at 2000 ppm.
    * - supply_current
-     - The mean supply current over a core period, bridge included, read at tt: 2.62 mA against 3.2 mA. The DA1
-       repair alone moved it by 0.2 mA, so a bias error of that size shows in the figure.
+     - The mean supply current over a core period, bridge included, read at tt: 2.62 mA against 3.2 mA. The
+       transconductor and kb_igen repairs moved it from 2.31 mA, so a bias error of that size shows in the figure.
    * - stability_igen, stability_integrator, stability_da
      - Every loop is opened where kb_core closes it and read by double injection in each of its modes and switch
        states. With DA1 as it stood before SR-1, stability_da read 40.5 degrees at tt and failed. The planted
