@@ -347,7 +347,8 @@ Most of a whole-circuit run's time points fall in the 15 ns after each latch edg
 switches turn with 3 to 10 ps steps; between edges the steps reach the 5 ns limit, so a longer limit saved
 nothing. trtol=3 needs 27% fewer points, but in the trimmed bench it stopped with "timestep too small" in the trim's
 run after a code change at ss_cold and at ff_hot, and the rerun at trtol=1 cost more than was saved (627 and 656 s
-against 611 s at ss_cold). trtol=1 stays.
+against 611 s at ss_cold). trtol=1 stays. method=trap took 17% off a 7 us run at tt and moved its period by 11
+ppm, but it has not been run on the benches, where the kit's models stopped on looser settings before.
 
 DA1's common-mode boost loop
 ----------------------------
