@@ -8,13 +8,11 @@ left out, because they carry no DC current, and a device that no group names is 
 
 import re
 import sys
-from pathlib import Path
 
 from kitebridge import spice
-from kitebridge.bench import BenchError, corner_from_environment, emit
+from kitebridge.bench import ROOT, BenchError, corner_from_environment, emit
 from kitebridge.characterize import echoed
 
-ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tb" / "kb_da_offset.sp"
 CELL = "kb_da1"
 
@@ -34,7 +32,7 @@ MISMATCHED = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
 
 
 def instances(lines):
-    """Index ranges of the cell's device statements that draw mismatch, by instance name."""
+    """The last line of each of the cell's device statements that draw mismatch, by instance name."""
     found, inside, index = {}, False, 0
     while index < len(lines):
         words = lines[index].split()
@@ -94,7 +92,8 @@ def main():
         corner = corner_from_environment()
         lines = corner.netlist.read_text().splitlines()
         devices = instances(lines)
-        groups = sorted({group_of(name) for name in devices}, key=lambda g: list(GROUPS).index(g) if g in GROUPS else 99)
+        order = list(GROUPS) + ["other"]
+        groups = sorted({group_of(name) for name in devices}, key=order.index)
         if "other" in groups:
             others = " ".join(name for name in devices if group_of(name) == "other")
             print(f"# other: {others}")
