@@ -108,7 +108,8 @@ the whole of .ci/run took 1282 s, and its table came to 119.6 CPU-minutes:
 
 The run before it, at ce25c6c with the same benches but the stability bench on ngspice's own solver, gave the same
 figures to the printed digit and took 1471 s and 144.4 CPU-minutes (trimmed 77.2, stability 11.2), so the table
-moves by 15% and more from run to run on this machine. CI may run on 2 cores and stops at 120
+moves by 15% and more from run to run on this machine. A third run, at 4192231 with the same benches, took 1264 s
+and 116.1 CPU-minutes. CI may run on 2 cores and stops at 120
 minutes, which both runs keep, but we aim at 100 CPU-minutes to leave room for the second channel, and the run above
 is past that aim. Most of a whole-circuit run's time points fall in the 15 ns after each latch edge
 (doc/failures.rst).
