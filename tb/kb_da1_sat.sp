@@ -68,31 +68,23 @@ alter vck dc=0
 alter vckb dc=$&vsup
 dc vd -4m 4m 2m vcm 0.14 0.30 0.04
 
-* the smallest margin first, so that it heads the bench's summary line
+* each device's worse phase, then the smallest margin first, so that it heads the bench's summary line
 let da1_sat_min_mv = 1e6
 foreach d $nmos
   let mh = 1e3*vecmin(abs(dc1.@n.xda.{$d}.nsg13_hv_nmos[vds]) - abs(dc1.@n.xda.{$d}.nsg13_hv_nmos[vdss]))
   let ml = 1e3*vecmin(abs(dc2.@n.xda.{$d}.nsg13_hv_nmos[vds]) - abs(dc2.@n.xda.{$d}.nsg13_hv_nmos[vdss]))
-  let m = (mh lt ml)*mh + (mh ge ml)*ml
-  let da1_sat_min_mv = (m lt da1_sat_min_mv)*m + (m ge da1_sat_min_mv)*da1_sat_min_mv
+  let {$d}_mv = (mh lt ml)*mh + (mh ge ml)*ml
+  let da1_sat_min_mv = ({$d}_mv lt da1_sat_min_mv)*{$d}_mv + ({$d}_mv ge da1_sat_min_mv)*da1_sat_min_mv
 end
 foreach d $pmos
   let mh = 1e3*vecmin(abs(dc1.@n.xda.{$d}.nsg13_hv_pmos[vds]) - abs(dc1.@n.xda.{$d}.nsg13_hv_pmos[vdss]))
   let ml = 1e3*vecmin(abs(dc2.@n.xda.{$d}.nsg13_hv_pmos[vds]) - abs(dc2.@n.xda.{$d}.nsg13_hv_pmos[vdss]))
-  let m = (mh lt ml)*mh + (mh ge ml)*ml
-  let da1_sat_min_mv = (m lt da1_sat_min_mv)*m + (m ge da1_sat_min_mv)*da1_sat_min_mv
+  let {$d}_mv = (mh lt ml)*mh + (mh ge ml)*ml
+  let da1_sat_min_mv = ({$d}_mv lt da1_sat_min_mv)*{$d}_mv + ({$d}_mv ge da1_sat_min_mv)*da1_sat_min_mv
 end
 echo "da1_sat_min_mv = $&da1_sat_min_mv"
-foreach d $nmos
-  let mh = 1e3*vecmin(abs(dc1.@n.xda.{$d}.nsg13_hv_nmos[vds]) - abs(dc1.@n.xda.{$d}.nsg13_hv_nmos[vdss]))
-  let ml = 1e3*vecmin(abs(dc2.@n.xda.{$d}.nsg13_hv_nmos[vds]) - abs(dc2.@n.xda.{$d}.nsg13_hv_nmos[vdss]))
-  let m = (mh lt ml)*mh + (mh ge ml)*ml
-  echo "{$d}_mv = $&m"
-end
-foreach d $pmos
-  let mh = 1e3*vecmin(abs(dc1.@n.xda.{$d}.nsg13_hv_pmos[vds]) - abs(dc1.@n.xda.{$d}.nsg13_hv_pmos[vdss]))
-  let ml = 1e3*vecmin(abs(dc2.@n.xda.{$d}.nsg13_hv_pmos[vds]) - abs(dc2.@n.xda.{$d}.nsg13_hv_pmos[vdss]))
-  let m = (mh lt ml)*mh + (mh ge ml)*ml
+foreach d $nmos $pmos
+  let m = {$d}_mv
   echo "{$d}_mv = $&m"
 end
 .endc
