@@ -45,6 +45,7 @@ gmid:
 # the commit and what was simulated. A record's recipe runs every bench and fails at the end if any failed.
 SHELL := /bin/bash
 comma := ,
+space := $(subst ,, )
 HEADER = echo "\# make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist tb kitebridge layout signoff 2>/dev/null || echo ' with uncommitted changes'): $(1)$(if $(2),$(comma)$(2))$(if $(3),$(comma)$(3))$(if $(4),$(comma)$(4))"
 SIM = signoff sim tb/blocks.toml
 QUIET = 2>&1 | grep -v '^Not a sign-off' || status=1
@@ -56,7 +57,7 @@ blocks:
 	@mkdir -p doc/runs
 	@set -o pipefail; { $(call HEADER,block benches on the schematic netlists); status=0; \
 	for bench in $(BLOCK_BENCHES); do \
-		$(SIM) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 $(QUIET); \
+		$(SIM) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 $(QUIET); \
 	done; exit $$status; } | tee doc/runs/blocks.txt
 
 tfsweep:
