@@ -387,3 +387,19 @@ at gm/ID 1.5, a quarter of the gate area, and DA1's output is within 0.1% 2.0 to
 (da1_start). A 20 uA leg for the sink gate was slower, and a kick capacitor from VDD to VSB made the start slower
 too. The whole circuit still reads its first steady periods only from 2.9 to 4.2 us, so START went from 4.5 to
 3.5 us and not lower.
+
+Stops on looser settings, and where they come from
+--------------------------------------------------
+Looser settings were tried again on the benches themselves (run folders under the trimmed, function and startup
+benches at the three corners, extracted kb_igen). gear with trtol=3 stopped with "timestep too small" in 5 of 22
+runs, at tt and on the ss process, with or without a code change. One stop was repeated in a batch deck: it came
+at the same time point when the run paused at 3.4 or 3.5 us and not at all with no pause, a pause at 3.6 us,
+trtol=2.9, or without cshunt or rshunt, so it belongs to the run's time grid (each pause is a breakpoint) and not
+to a device. Newton failed at a 2.4 ns step as a comparator began to switch, then at every smaller step down to
+6e-21 s; the node named is only the first one that ngspice checks. itl4 of 40 or 100 changed nothing. After such
+a stop ngspice cannot resume: ``resume`` starts the run again from zero. method=trap with trtol=3 stopped in every
+run on the ss process (five of five, at 27 C and at -40 C) and in none of six at tt and ff_hot, where it took
+about half the time points of gear with trtol=1 and read the trimmed part's f0 within 5 ppm of it (gear with
+trtol=3 read 25 ppm high). So runs on the ss process take gear with trtol=1, and the others trap with trtol=3,
+falling back to gear on a stop. A start-up run ending at 16 us instead of 20 failed its own steadiness test at tt,
+with its last core periods still 0.7% apart, so the start-up bench keeps 20 us.

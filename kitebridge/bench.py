@@ -21,15 +21,16 @@ from kitebridge.waves import FOUT_PER_CORE
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("kb_igen", "kb_rbank", "kb_da", "kb_da1", "kb_integ", "kb_cmp", "kb_logic", "kb_ls")
 
-# Timing of a run: the supplies ramp up in RAMP and the loop settles within START. After a 0.5 us ramp the first
-# core periods steady to 2 ppm start at 2.9 us at tt, 4.2 us at ss_cold and 3.7 us at ff_hot; the ones before them
-# start at 1.9, 3.2 and 2.6 us and are 98, 8.7 and 3.4 ppm off, so a reading may start from 3.3 us on. After each
+# Timing of a run: the supplies ramp up in RAMP and the loop settles within START. After a 0.5 us ramp the core
+# periods that start from 2.4 us at tt, 3.0 us at ss_cold and 2.8 us at ff_hot are within 3 ppm of the steady
+# period (schematic runs at TF 58, TR 16, from time zero); the ones that start at 2.6 us at ss_cold and 2.3 us at
+# ff_hot are 16 and 28 ppm off. A reading starts at the first output edge after START. After each
 # change of codes or bridge the run goes on for SETTLE and then reads the first whole core period that follows:
 # from one output edge to the fourth after it (two output periods, both halves of the chopping). The oscillator
 # keeps no state across a turn, so that period is the part's steady period; the next change follows right after
 # it, on the same running circuit.
 RAMP = 0.5e-6
-START = 3.5e-6
+START = 3.0e-6
 SETTLE = 0.4e-6
 # A period that starts 0.4 to 0.5 us after a step of the bridge is within 1 ppm for gamma and 18 to 35 ppm for
 # R_B and the wires (80 ppm at 0.2 us, 4 ppm from 0.7 us). After a change of the codes the period is 350 to 570
@@ -46,12 +47,30 @@ ADVANCES = 40
 
 # Supplies and codes are ideal at the pins: behind 1 Ohm the supply node needed small steps all through the run.
 # At reltol=1e-3 ngspice stopped with "timestep too small" as a comparator switched, at every corner and with
-# every option tried, so the kit's reltol=1e-4 stays; trtol=3 stopped the same way on a level shifter's node
-# (doc/failures.rst). KLU factors the matrix in half the time of ngspice's own solver, for the same time points.
-# 1 TOhm and 1 fF from every node to ground (1 pA, and less than the wiring of any net) halve the time of a run
-# at ss_cold. A run that stops all the same is repeated without them, and says so.
-SOLVERS = (".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-15 klu",
-           ".option method=gear reltol=1e-4 trtol=1 klu")
+# every option tried, so the kit's reltol=1e-4 stays (doc/failures.rst). KLU factors the matrix in half the time
+# of ngspice's own solver, for the same time points. 1 TOhm and 1 fF from every node to ground (1 pA, and less
+# than the wiring of any net) halve the time of a run at ss_cold.
+# Trapezoidal steps with trtol=3 need about half the time points of gear with trtol=1 and read a trimmed part's f0
+# within 5 ppm of it at tt (gear with trtol=3 read 25 ppm high). But runs on trapezoidal steps from time zero
+# stopped with "timestep too small" in the supply ramp and the start in most runs on the ss process and in some at
+# tt (doc/failures.rst). So every run starts on gear with trtol=1, goes over to trapezoidal steps once it is
+# steady, and takes gear again for the settling after each change of codes. ngspice takes the new options from
+# the next time point on. A run that stops starts again on gear alone, repeats the readings made so far (their
+# figures stay as first read) and says so on the bench's output; the last setting drops the shunts.
+TIGHT = ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-15 klu"
+PLAIN = ".option method=gear reltol=1e-4 trtol=1 klu"
+STEADY_STEPS = "method=trap trtol=3"
+SETTLING_STEPS = "method=gear trtol=1"
+
+
+@dataclass(frozen=True)
+class Solver:
+    """The options of a run's deck, and those of its steady stretches (None: the deck's throughout)."""
+    deck: str
+    steady: str = None
+
+
+SOLVERS = (Solver(TIGHT, STEADY_STEPS), Solver(TIGHT), Solver(PLAIN))
 
 
 class BenchError(RuntimeError):
@@ -145,7 +164,7 @@ def source_values(segment, vddd):
     return values
 
 
-def core_deck(corner, segment, title, solver=SOLVERS[0]):
+def core_deck(corner, segment, title, solver=TIGHT, ramp=RAMP):
     """The whole macro in the bench bridge, its sources at the first segment; the bench drives the transient."""
     tf_pins = " ".join(f"tf{k}" for k in range(7))
     tr_pins = " ".join(f"tr{k}" for k in range(5))
@@ -153,8 +172,8 @@ def core_deck(corner, segment, title, solver=SOLVERS[0]):
     lines += corner.header
     lines += [f".include {corner.netlist}", f".include {ROOT / 'netlist' / 'kb_core.sp'}",
               f".include {ROOT / 'tb' / 'kb_bridge.sp'}", solver, ""]
-    lines += ["* supplies ideal at the pins, ramped up from zero", f"vsup vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
-              f"vsupd vddd 0 pwl(0 0 {RAMP:g} {{vddd}})", ""]
+    lines += ["* supplies ideal at the pins, ramped up from zero", f"vsup vdd 0 pwl(0 0 {ramp:g} {{vdd}})",
+              f"vsupd vddd 0 pwl(0 0 {ramp:g} {{vddd}})", ""]
     lines += ["* codes, changed between readings"]
     lines += code_sources("tf", 7, segment.tf, corner.vddd)
     lines += code_sources("tr", 5, segment.tr, corner.vddd)
@@ -199,13 +218,23 @@ class CoreRun:
     def __init__(self, corner, name, first, solver, open_session=None):
         self.corner = corner
         self.level = corner.vdd / 2
+        self.solver = solver
         horizon = START + MAX_READINGS * (SETTLE + 2 * MAX_CORE_PERIOD)
-        deck = core_deck(corner, first, f"kitebridge {name} at {corner.name}", solver)
+        deck = core_deck(corner, first, f"kitebridge {name} at {corner.name}", solver.deck)
         self.session = (open_session or session.Session)(deck, corner.folder / name, SIGNALS, horizon=horizon)
         self.values = source_values(first, corner.vddd)
         self.period = 1.0 / trim.F0_TARGET * FOUT_PER_CORE
         self.readings = 0
-        self.session.advance(START)
+        try:
+            self.session.advance(START)
+            self._steady()
+        except session.SessionError:
+            self.session.close()
+            raise
+
+    def _steady(self):
+        if self.solver.steady:
+            self.session.option(self.solver.steady)
 
     def set(self, segment):
         """Change the sources that differ; the time to settle that the change needs."""
@@ -224,7 +253,12 @@ class CoreRun:
             raise BenchError(f"a run reads at most {MAX_READINGS} core periods")
         self.readings += 1
         now = self.session.now()
-        earliest = now + self.set(segment)
+        settle = self.set(segment)
+        earliest = now + settle
+        if settle >= SETTLE_CODE and self.solver.steady:
+            self.session.option(SETTLING_STEPS)
+            self.session.advance(earliest)
+            self._steady()
         target = earliest + 0.75 * self.period
         for _ in range(ADVANCES):
             reached = self.session.advance(target)
@@ -269,7 +303,7 @@ class Core:
     def __init__(self, corner, name):
         self.corner = corner
         self.name = name
-        self.solver = 0
+        self.attempt = 0
         self.run = None
         self.history = []
         self.wall = time.time()
@@ -278,22 +312,23 @@ class Core:
         while True:
             try:
                 if self.run is None:
-                    folder = self.name if self.solver == 0 else f"{self.name}.retry{self.solver}"
+                    folder = self.name if self.attempt == 0 else f"{self.name}.retry{self.attempt}"
                     self.run = CoreRun(self.corner, folder, self.history[0] if self.history else segment,
-                                       SOLVERS[self.solver])
+                                       SOLVERS[self.attempt])
                     for earlier in self.history:
                         self.run.read(earlier)
                 reading = self.run.read(segment)
                 self.history.append(segment)
                 return reading
             except session.SessionError as error:
-                if not isinstance(error, session.SolverStop) or self.solver == len(SOLVERS) - 1:
+                if not isinstance(error, session.SolverStop) or self.attempt == len(SOLVERS) - 1:
                     raise BenchError(f"{self.name}: {error}") from None
-                print(f"# {self.name}: timestep too small with '{SOLVERS[self.solver]}'; the run starts again "
+                print(f"# {self.name}: timestep too small with {SOLVERS[self.attempt]}; the run starts again "
                       f"with the next setting and repeats its {len(self.history)} readings", flush=True)
-                self.run.close()
-                self.run = None
-                self.solver += 1
+                if self.run is not None:
+                    self.run.close()
+                    self.run = None
+                self.attempt += 1
 
     def close(self):
         if self.run is not None:
@@ -559,12 +594,17 @@ def bench_demo(corner):
               f"{100 * reading.duty:9.3f}")
 
 
-# The start-up run ends at a fixed time, so its last periods stand in for the final one only if the loop has
-# settled by then. The slowest time constant of the macro's start-up is DA1's bias (da1_start), within TAU_SLOW;
-# kb_igen's loop crosses over at 0.5 MHz (0.3 us). A tail with a time constant of at most TAU_SLOW lies within
-# TAU_SLOW times its rate of change of its final value, so each of the last core periods must differ from the one
-# before by less than STEADY times period / TAU_SLOW. The final value is then known to STEADY, a tenth of the row's
-# 1% tolerance, and a run whose tail is still moving fails instead of reading an early settling time.
+# The start-up bench: the macro at the reset codes on the 1 kOhm bridge at gamma 0, its supplies ramped up from zero
+# in STARTUP_RAMP, run to STARTUP_END. The run ends at a fixed time, so its last periods stand in for the final one
+# only if the loop has settled by then. The slowest time constant of the macro's start-up is DA1's bias (da1_start),
+# within TAU_SLOW; kb_igen's loop crosses over at 0.5 MHz (0.3 us). A tail with a time constant of at most TAU_SLOW
+# lies within TAU_SLOW times its rate of change of its final value, so each of the last core periods must differ
+# from the one before by less than STEADY times period / TAU_SLOW. The final value is then known to STEADY, a tenth
+# of the row's 1% tolerance, and a run whose tail is still moving fails instead of reading an early settling time.
+# The part is within 1% from 9.0 to 9.4 us, but at 16 us its core periods still moved by 0.7% a period at tt, so the
+# run goes on to 20 us.
+STARTUP_RAMP = 10e-6
+STARTUP_END = 20e-6
 TAU_SLOW = 2e-6
 STEADY = 1e-3
 
@@ -584,31 +624,50 @@ def settle_time(rising, tolerance=0.01, final_periods=2):
     return float(starts[outside[-1] + 1]) if len(outside) else float(starts[0])
 
 
-def post_startup():
-    """settle_us of tb/startup.sp: the ramp starts at zero."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    time_axis, values = waves.read_wrdata(folder / "fout.txt", signals=3)
-    rising, _ = waves.crossings(time_axis, values[:, 0], vdd / 2)
+def startup_wave(corner):
+    """FOUT of the start-up run, as (time, values). The ramp runs on gear and the rest on the steady stretches'
+    steps; a run that stops starts again with the next solver setting."""
+    segment = Segment(trim.TF_RESET, trim.TR_REFERENCE)
+    wall = time.time()
+    try:
+        for number, solver in enumerate(SOLVERS):
+            deck = core_deck(corner, segment, f"kitebridge startup at {corner.name}", solver.deck, ramp=STARTUP_RAMP)
+            folder = corner.folder / ("startup" if number == 0 else f"startup.retry{number}")
+            run = session.Session(deck, folder, SIGNALS[:1], horizon=STARTUP_END + 1e-6)
+            try:
+                run.advance(STARTUP_RAMP)
+                if solver.steady:
+                    run.option(solver.steady)
+                run.advance(STARTUP_END)
+                return run.waves()
+            except session.SolverStop as error:
+                if number == len(SOLVERS) - 1:
+                    raise BenchError(f"startup: {error}") from None
+                print(f"# startup: timestep too small with {solver}; the run starts again with the next setting",
+                      flush=True)
+            except session.SessionError as error:
+                raise BenchError(f"startup: {error}") from None
+            finally:
+                run.close()
+    finally:
+        corner.seconds.append(time.time() - wall)
+    raise BenchError("startup: no solver setting left")
+
+
+def bench_startup(corner):
+    """settle_us: the time from zero after which every whole core period lies within 1% of the final one."""
+    time_axis, values = startup_wave(corner)
+    rising, _ = waves.crossings(time_axis, values[:, 0], corner.vdd / 2)
     emit("settle_us", settle_time(rising) * 1e6)
 
 
-POSTS = {"startup-post": post_startup}
-
 BENCHES = {"trimmed": bench_trimmed, "function": bench_function, "trimcodes": bench_trimcodes, "demo": bench_demo,
-           "model": bench_model}
+           "model": bench_model, "startup": bench_startup}
 
 
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
-    if argv and argv[0] in POSTS:
-        try:
-            POSTS[argv[0]]()
-        except (KeyError, BenchError, waves.WaveError) as error:
-            print(f"error: {argv[0]}: {error}", file=sys.stderr)
-            return 1
-        return 0
     parser = argparse.ArgumentParser(description="whole-circuit benches of kb_core")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--process", choices=sorted(spice.CORNER_LIBS),

@@ -8,6 +8,8 @@ kb_da boost loops of DA1 and DA2, both followers broken, in common and different
 * voltage probes in one ac run, current probes in the next.
 vdd vdd 0 {vdd}
 .param vac=1 iac=0 phase=1
+* KLU, as in tb/stability.sp: the four ac runs on the extracted kb_igen take a third of the time, same margins
+.option klu
 vck ck 0 {vdd}
 vckb ckb 0 0
 

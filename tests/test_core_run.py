@@ -23,6 +23,7 @@ class FakeSession:
         self.high = [True]
         self.alters = 0
         self.advances = 0
+        self.options = []
         for line in deck.splitlines():
             if line.startswith("vtf"):
                 self.code[line.split()[0]] = float(line.split()[-1])
@@ -45,6 +46,9 @@ class FakeSession:
 
     def now(self):
         return self.time
+
+    def option(self, text):
+        self.options.append(text)
 
     def alter(self, source, value):
         self.alters += 1
@@ -134,5 +138,28 @@ def test_a_solver_stop_repeats_the_run_with_the_next_setting(tmp_path, monkeypat
     core = bench.Core(corner, "stop")
     reading = core.read(bench.Segment(58, 16))
     core.close()
-    assert StoppingSession.opened == 2 and core.solver == 1
+    assert StoppingSession.opened == 2 and core.attempt == 1
     assert reading.frequency == pytest.approx(1e6, rel=1e-3)
+
+
+def test_steady_stretches_change_the_steps_and_code_changes_settle_on_gear(tmp_path):
+    core = run(tmp_path, bench.Segment(58, 16))
+    assert core.session.options == [bench.STEADY_STEPS]
+    core.read(bench.Segment(58, 16))
+    core.read(bench.Segment(58, 16, 1e-3))
+    assert core.session.options == [bench.STEADY_STEPS]
+    core.read(bench.Segment(63, 16, 1e-3))
+    assert core.session.options == [bench.STEADY_STEPS, bench.SETTLING_STEPS, bench.STEADY_STEPS]
+
+
+def test_a_stop_on_the_last_setting_fails_the_bench(tmp_path, monkeypatch):
+    class AlwaysStopping(FakeSession):
+        def advance(self, until):
+            raise bench.session.SolverStop("the transient stopped")
+
+    monkeypatch.setattr(bench.session, "Session", AlwaysStopping)
+    corner = bench.Corner("tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
+    core = bench.Core(corner, "stop")
+    with pytest.raises(bench.BenchError):
+        core.read(bench.Segment(58, 16))
+    assert core.attempt == len(bench.SOLVERS) - 1
