@@ -78,7 +78,7 @@ daoffset:
 # input range and saturation margins of both transconductors at the supply ends
 dacm:
 	@mkdir -p doc/runs
-	@set -o pipefail; { $(call HEADER,kb_da1 and kb_da schematics at 3.0 and 3.6 V); status=0; \
+	@set -o pipefail; { $(call HEADER,kb_da1 and kb_da2 schematics at 3.0 and 3.6 V); status=0; \
 	for corner in ss_cold ff_hot; do $(SIM) da_cm --corner $$corner --at vdd=3.0,3.6 -j 2 $(QUIET); done; \
 	for bench in da1_sat da2_sat; do for corner in $(CORNERS); do \
 		$(SIM) $$bench --corner $$corner --at vdd=3.0,3.6 -j 2 $(QUIET); \

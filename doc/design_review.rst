@@ -38,7 +38,7 @@ section after the table gives every row the case or the argument that shows it c
      - nonlinearity at 93 to 110% of its limit
      - The delay budget counts comparator 5 ns, latch and drivers 1.5 ns, integrator lag 2 ns and DA1 settling
        2 ns.
-     - ``make blocks``: kb_cmp delay, kb_integ turn-around and kb_da chop settling at tt, ss_cold and ff_hot; the
+     - ``make blocks``: kb_cmp delay, kb_integ turn-around and DA1's chop settling at tt, ss_cold and ff_hot; the
        trimmed bench at ss_cold
      - doc/runs/blocks.txt: the integrator lag of 1.2 to 1.5 ns meets its share. The second comparator's delay is
        3.4 to 5.3 ns and its offset -1.3 to +0.2 mV at tt, ss_cold and ff_hot (CUT-2). kb_da1 settles with a 6.2
@@ -71,7 +71,7 @@ section after the table gives every row the case or the argument that shows it c
      - DA1 works from 0.14 to 0.30 V and DA2 from 0.29 to 0.56 V. The plan put the input devices' bulk at VDD, but
        that cost eta (0.76) through body effect, so the bulk sits on the follower's source and a folded cascode
        holds the drain near 0.29 V instead.
-     - ``make dacm``: kb_da common-mode sweep from 0.12 to 0.60 V at ss_cold and ff_hot, 3.0 and 3.6 V; the wire
+     - ``make dacm``: the transconductors' common-mode sweep from 0.12 to 0.60 V at ss_cold and ff_hot, 3.0 and 3.6 V; the wire
        bench at ff_hot
      - doc/runs/dacm.txt (schematic, at 9f67f56): eta1 0.9956 to 0.9981 at ss_cold and 0.9952 to 1.0022 at
        ff_hot over 0.14 to 0.30 V at 3.0 and 3.6 V, eta2 1.048 to 1.050; the input device's smallest source-drain
@@ -178,7 +178,7 @@ section after the table gives every row the case or the argument that shows it c
      - DA1's closed-loop bandwidth at least 30 MHz at every corner (tau at most 5 ns), designed together with
        RV-2, each local loop at 60 degrees or more in both modes. The repaired DA1 (SR-1): 55.9, 73.8 and 34.4
        MHz, 65.0 degrees or more, but tau 6.7 to 9.9 ns (da_bw, da_stb, da_chop, doc/runs/blocks.txt).
-     - A kb_da ac bench printing the bandwidth; the trimmed bench at every corner
+     - A DA1 ac bench printing the bandwidth; the trimmed bench at every corner
      - da_bw and da_stb at every corner (doc/runs/blocks.txt, schematic). Trimmed bench (clean-clone .ci/run at
        22692d9, extracted kb_igen): k 97.2, 98.4 and 95.1 at tt, ss_cold and ff_hot, nonlinearity 0.119 to 0.147% of
        span; both rows met. The 5 ns settling stays in signoff/pending (da_settling).

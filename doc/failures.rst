@@ -390,16 +390,20 @@ too. The whole circuit still reads its first steady periods only from 2.9 to 4.2
 
 Stops on looser settings, and where they come from
 --------------------------------------------------
-Looser settings were tried again on the benches themselves (run folders under the trimmed, function and startup
-benches at the three corners, extracted kb_igen). gear with trtol=3 stopped with "timestep too small" in 5 of 22
-runs, at tt and on the ss process, with or without a code change. One stop was repeated in a batch deck: it came
-at the same time point when the run paused at 3.4 or 3.5 us and not at all with no pause, a pause at 3.6 us,
-trtol=2.9, or without cshunt or rshunt, so it belongs to the run's time grid (each pause is a breakpoint) and not
-to a device. Newton failed at a 2.4 ns step as a comparator began to switch, then at every smaller step down to
-6e-21 s; the node named is only the first one that ngspice checks. itl4 of 40 or 100 changed nothing. After such
-a stop ngspice cannot resume: ``resume`` starts the run again from zero. method=trap with trtol=3 stopped in every
-run on the ss process (five of five, at 27 C and at -40 C) and in none of six at tt and ff_hot, where it took
-about half the time points of gear with trtol=1 and read the trimmed part's f0 within 5 ppm of it (gear with
-trtol=3 read 25 ppm high). So runs on the ss process take gear with trtol=1, and the others trap with trtol=3,
-falling back to gear on a stop. A start-up run ending at 16 us instead of 20 failed its own steadiness test at tt,
-with its last core periods still 0.7% apart, so the start-up bench keeps 20 us.
+Looser settings were tried again on the benches themselves (the trimmed, function and start-up benches at the
+three corners, extracted kb_igen). gear with trtol=3 stopped with "timestep too small" in 5 of 22 runs, at tt and
+on the ss process, with or without a code change. One stop was repeated in a batch deck: it came at the same time
+point when the run paused at 3.4 or 3.5 us and not at all with no pause, a pause at 3.6 us, trtol=2.9, or without
+cshunt or rshunt, so it belongs to the run's time grid (each pause is a breakpoint) and not to a device. Newton
+failed at a 2.4 ns step as a comparator began to switch, then at every smaller step down to 6e-21 s; the node
+named is only the first one that ngspice checks. itl4 of 40 or 100 changed nothing, and after such a stop
+``resume`` starts the run again from zero. method=trap with trtol=3 took about half the time points of gear with
+trtol=1 and read the trimmed part's f0 within 5 ppm of it (gear with trtol=3 read 25 ppm high), but it stopped in
+every run tried on the ss process (five of five, at 27 C and at -40 C). At tt and ff_hot it stopped in 4 of 14
+runs of a whole signoff run, three of them in the first 1.5 us. A second scheme started every run on gear and
+went over to trapezoidal steps after 3 us (``option`` between pauses reaches a run started with ``run``): it
+stopped in 9 of 22 runs, later in each run, and took 143 CPU-minutes against 96 for the first. So runs on the ss
+process take gear with trtol=1, the others trapezoidal steps from time zero, and a run that stops starts again on
+trapezoidal steps at trtol=2.9 (a time grid of its own), then on gear. A start-up run ending at 16 us instead of 20
+failed its own steadiness test at tt, with its last core periods still 0.7% apart, so the start-up bench keeps
+20 us.

@@ -10,16 +10,16 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kitebridge import session, spice, trim, waves
+from kitebridge import characterize, model, noise, session, trim, waves
+from kitebridge.ngspice import (CORNER_LIBS, ROOT, TIGHT, TRIM_TEMP, TRIM_VDD, BenchError,
+                                code_params, code_pins, corner_from_environment, corner_from_process, emit, pins, run,
+                                solvers, source_values)
 from kitebridge.waves import FOUT_PER_CORE
-
-ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("kb_igen", "kb_rbank", "kb_da", "kb_da1", "kb_integ", "kb_cmp", "kb_logic", "kb_ls")
 
 # Timing of a run: the supplies ramp up in RAMP and the loop settles within START. After a 0.5 us ramp the core
 # periods that start from 2.4 us at tt, 3.0 us at ss_cold and 2.8 us at ff_hot are within 3 ppm of the steady
@@ -36,46 +36,12 @@ SETTLE = 0.4e-6
 # R_B and the wires (80 ppm at 0.2 us, 4 ppm from 0.7 us). After a change of the codes the period is 350 to 570
 # ppm short 0.4 to 0.6 us later, 35 ppm 1.0 to 1.2 us later and within 4 ppm from 1.4 us (all three corners).
 SETTLE_CODE = 1.5e-6
-TRIM_TEMP = 27.0
-TRIM_VDD = 3.3
 
 # a run reads at most this many core periods, and a reading waits at most ADVANCES pauses for its edges: a part
 # that stops oscillating fails by count, not by time
 MAX_READINGS = 24
 MAX_CORE_PERIOD = 6e-6
 ADVANCES = 40
-
-# Supplies and codes are ideal at the pins: behind 1 Ohm the supply node needed small steps all through the run.
-# At reltol=1e-3 ngspice stopped with "timestep too small" as a comparator switched, at every corner and with
-# every option tried, so the kit's reltol=1e-4 stays (doc/failures.rst). KLU factors the matrix in half the time
-# of ngspice's own solver, for the same time points. 1 TOhm and 1 fF from every node to ground (1 pA, and less
-# than the wiring of any net) halve the time of a run at ss_cold.
-# Trapezoidal steps with trtol=3 need about half the time points of gear with trtol=1 and read a trimmed part's f0
-# within 5 ppm of it at tt (gear with trtol=3 read 25 ppm high). But runs on trapezoidal steps from time zero
-# stopped with "timestep too small" in the supply ramp and the start in most runs on the ss process and in some at
-# tt (doc/failures.rst). So every run starts on gear with trtol=1, goes over to trapezoidal steps once it is
-# steady, and takes gear again for the settling after each change of codes. ngspice takes the new options from
-# the next time point on. A run that stops starts again on gear alone, repeats the readings made so far (their
-# figures stay as first read) and says so on the bench's output; the last setting drops the shunts.
-TIGHT = ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-15 klu"
-PLAIN = ".option method=gear reltol=1e-4 trtol=1 klu"
-STEADY_STEPS = "method=trap trtol=3"
-SETTLING_STEPS = "method=gear trtol=1"
-
-
-@dataclass(frozen=True)
-class Solver:
-    """The options of a run's deck, and those of its steady stretches (None: the deck's throughout)."""
-    deck: str
-    steady: str = None
-
-
-SOLVERS = (Solver(TIGHT, STEADY_STEPS), Solver(TIGHT), Solver(PLAIN))
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or gave no usable figure."""
-
 
 @dataclass
 class Segment:
@@ -87,102 +53,21 @@ class Segment:
     r_wire: float = 0.0
 
 
-@dataclass
-class Corner:
-    name: str
-    header: list
-    netlist: Path
-    vdd: float
-    vddd: float
-    temp: float
-    folder: Path
-    seconds: list = field(default_factory=list)
-
-    def at_trim_conditions(self):
-        """The same process and sample at 27 C and 3.3 V, where the tester trims."""
-        header = []
-        for line in self.header:
-            if line.lower().startswith(".temp"):
-                line = f".temp {TRIM_TEMP:g}"
-            elif re.match(r"\.param\s+vdd\s*=", line, re.I):
-                line = f".param vdd={TRIM_VDD:g}"
-            header.append(line)
-        return Corner(self.name, header, self.netlist, TRIM_VDD, self.vddd, TRIM_TEMP, self.folder, self.seconds)
-
-
-def corner_from_environment():
-    """The corner that signoff hands a command bench."""
-    try:
-        header_path = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run the bench through signoff or give --process") from None
-    header = header_path.read_text().splitlines()
-    values = {}
-    for line in header:
-        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-        match = re.match(r"\.temp\s+([-+0-9.eE]+)", line, re.I)
-        if match:
-            values["temp"] = float(match.group(1))
-    for key in ("vdd", "vddd", "temp"):
-        if key not in values:
-            raise BenchError(f"{header_path} sets no {key}")
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: no cells netlist")
-    return Corner(os.environ.get("SIGNOFF_CORNER", "corner"), header, netlist, values["vdd"], values["vddd"],
-                  values["temp"], folder)
-
-
-def corner_from_process(process, vdd, vddd, temp, folder):
-    """A corner outside signoff: the kit's models and the project's own leaf netlists."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "netlist" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES))
-    header = [f"* {process}, {vdd} V, {temp} C"] + spice.model_lines(process)
-    header += [f".temp {temp:g}", f".param vdd={vdd:g}", f".param vddd={vddd:g}"]
-    return Corner(process, header, netlist, vdd, vddd, temp, folder)
-
-
 SIGNALS = ("v(fout)", "i(vsup)", "i(vsupd)", "v(xdut.v1)", "v(xdut.xopen.ibo)", "v(rbo)", "i(vrbo)")
 
 
-def code_sources(prefix, bits, value, vddd):
-    """Constant sources for a code bus at VDDD levels, driven ideally: a pin behind 1 kOhm is a node with a
-    picosecond time constant, where ngspice stopped at reltol=1e-3 (doc/failures.rst)."""
-    return [f"v{prefix}{bit} {prefix}{bit} 0 dc {vddd if (value >> bit) & 1 else 0:g}" for bit in range(bits)]
-
-
-def source_values(segment, vddd):
-    """Every source that a segment sets, by name."""
-    values = {f"vtf{bit}": vddd if (segment.tf >> bit) & 1 else 0.0 for bit in range(7)}
-    values.update({f"vtr{bit}": vddd if (segment.tr >> bit) & 1 else 0.0 for bit in range(5)})
-    values.update({"vgam": segment.gamma, "vrbs": segment.r_bridge, "vrw": segment.r_wire})
-    return values
+WHOLE_CIRCUIT = ROOT / "tb" / "whole_circuit.sp"
 
 
 def core_deck(corner, segment, title, solver=TIGHT, ramp=RAMP):
-    """The whole macro in the bench bridge, its sources at the first segment; the bench drives the transient."""
-    tf_pins = " ".join(f"tf{k}" for k in range(7))
-    tr_pins = " ".join(f"tr{k}" for k in range(5))
-    lines = [f"* {title}"]
-    lines += corner.header
-    lines += [f".include {corner.netlist}", f".include {ROOT / 'netlist' / 'kb_core.sp'}",
-              f".include {ROOT / 'tb' / 'kb_bridge.sp'}", solver, ""]
-    lines += ["* supplies ideal at the pins, ramped up from zero", f"vsup vdd 0 pwl(0 0 {ramp:g} {{vdd}})",
-              f"vsupd vddd 0 pwl(0 0 {ramp:g} {{vddd}})", ""]
-    lines += ["* codes, changed between readings"]
-    lines += code_sources("tf", 7, segment.tf, corner.vddd)
-    lines += code_sources("tr", 5, segment.tr, corner.vddd)
-    lines += ["", "* bridge settings, changed between readings",
-              f"vgam gam 0 dc {segment.gamma:.9g}", f"vrbs rbs 0 dc {segment.r_bridge:.9g}",
-              f"vrw rw 0 dc {segment.r_wire:.9g}"]
-    lines += ["", "xdut vdd 0 vddd exc senp senn rbo fout " + tf_pins + " " + tr_pins + " kb_core",
-              "* R_bo's current is read through vrbo, its top at the macro's IBO net",
-              "vrbo rbo rbow 0", "xbridge exc senp senn rbow 0 gam rbs rw kb_bridge", "cfout fout 0 5p", ".end"]
+    """tb/whole_circuit.sp at the corner, its sources at the first segment; the bench drives the transient."""
+    lines = [f"* {title}"] + corner.header + [f".include {corner.netlist}", solver]
+    lines += [f".param ramp={ramp:g}"]
+    lines += code_params(segment)
+    lines += [f".param gamma={segment.gamma:.9g} rb={segment.r_bridge:.9g} rw={segment.r_wire:.9g}"]
+    for line in WHOLE_CIRCUIT.read_text().splitlines()[1:]:
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        lines.append(f".include {(WHOLE_CIRCUIT.parent / match.group(1)).resolve()}" if match else line)
     return "\n".join(lines) + "\n"
 
 
@@ -218,23 +103,17 @@ class CoreRun:
     def __init__(self, corner, name, first, solver, open_session=None):
         self.corner = corner
         self.level = corner.vdd / 2
-        self.solver = solver
         horizon = START + MAX_READINGS * (SETTLE + 2 * MAX_CORE_PERIOD)
-        deck = core_deck(corner, first, f"kitebridge {name} at {corner.name}", solver.deck)
+        deck = core_deck(corner, first, f"kitebridge {name} at {corner.name}", solver)
         self.session = (open_session or session.Session)(deck, corner.folder / name, SIGNALS, horizon=horizon)
         self.values = source_values(first, corner.vddd)
         self.period = 1.0 / trim.F0_TARGET * FOUT_PER_CORE
         self.readings = 0
         try:
             self.session.advance(START)
-            self._steady()
         except session.SessionError:
             self.session.close()
             raise
-
-    def _steady(self):
-        if self.solver.steady:
-            self.session.option(self.solver.steady)
 
     def set(self, segment):
         """Change the sources that differ; the time to settle that the change needs."""
@@ -253,12 +132,7 @@ class CoreRun:
             raise BenchError(f"a run reads at most {MAX_READINGS} core periods")
         self.readings += 1
         now = self.session.now()
-        settle = self.set(segment)
-        earliest = now + settle
-        if settle >= SETTLE_CODE and self.solver.steady:
-            self.session.option(SETTLING_STEPS)
-            self.session.advance(earliest)
-            self._steady()
+        earliest = now + self.set(segment)
         target = earliest + 0.75 * self.period
         for _ in range(ADVANCES):
             reached = self.session.advance(target)
@@ -303,6 +177,7 @@ class Core:
     def __init__(self, corner, name):
         self.corner = corner
         self.name = name
+        self.solvers = solvers(corner)
         self.attempt = 0
         self.run = None
         self.history = []
@@ -314,16 +189,16 @@ class Core:
                 if self.run is None:
                     folder = self.name if self.attempt == 0 else f"{self.name}.retry{self.attempt}"
                     self.run = CoreRun(self.corner, folder, self.history[0] if self.history else segment,
-                                       SOLVERS[self.attempt])
+                                       self.solvers[self.attempt])
                     for earlier in self.history:
                         self.run.read(earlier)
                 reading = self.run.read(segment)
                 self.history.append(segment)
                 return reading
             except session.SessionError as error:
-                if not isinstance(error, session.SolverStop) or self.attempt == len(SOLVERS) - 1:
+                if not isinstance(error, session.SolverStop) or self.attempt == len(self.solvers) - 1:
                     raise BenchError(f"{self.name}: {error}") from None
-                print(f"# {self.name}: timestep too small with {SOLVERS[self.attempt]}; the run starts again "
+                print(f"# {self.name}: timestep too small with '{self.solvers[self.attempt]}'; the run starts again "
                       f"with the next setting and repeats its {len(self.history)} readings", flush=True)
                 if self.run is not None:
                     self.run.close()
@@ -353,18 +228,15 @@ def mean(time_axis, value):
 
 def rbo_value(corner, tr):
     """R_bo at the corner's temperature for code tr, from an operating point of kb_rbank."""
-    bits = [(tr >> k) & 1 for k in range(5)]
     lines = ["* R_bo at the corner"] + corner.header + [f".include {corner.netlist}", "vdd vdd 0 {vdd}"]
-    for k, bit in enumerate(bits):
-        lines.append(f"vtr{k} tr{k} 0 {{{'vdd' if bit else '0'}}}")
-        lines.append(f"vtrb{k} trb{k} 0 {{{'0' if bit else 'vdd'}}}")
-    code = " ".join(f"tr{k}" for k in range(5)) + " " + " ".join(f"trb{k}" for k in range(5))
+    lines += code_pins("tr", tr, 5)
+    code = pins("tr", 5)
     lines += ["ibo vdd rbt 400u", "vg1 g1a g1b 0", "vg2 g2a g2b 0", "vga g1b 0 1.2", "vgb g2b 0 1.2",
               f"xbank rbt 0 g1a g1b g2a g2b {code} vdd 0 kb_rbank",
               ".control", "set num_threads=1", "op", "echo rbo_ohm = $&v(rbt)", ".endc", ".end"]
     folder = corner.folder / "rbo"
     try:
-        log = spice.run("\n".join(lines) + "\n", folder)
+        log = run("\n".join(lines) + "\n", folder)
     except RuntimeError as error:
         raise BenchError(f"rbo: {error}") from None
     match = re.search(r"rbo_ohm = ([-+0-9.eE]+)", log)
@@ -392,10 +264,6 @@ def sensitivity(gammas, frequencies):
 def transfer_error(df_relative, dd_points):
     """Worst error of the two transfers against ideal, in %: 20% of f for 2000 ppm, 10 points for 5% of R_B."""
     return 100 * max(abs(df_relative / 0.20 - 1), abs(dd_points / 10 - 1))
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 GAMMAS = (-2000e-6, -1000e-6, 0.0, 1000e-6, 2000e-6)
@@ -537,8 +405,6 @@ def bench_model(corner):
 
     The block runs give every parameter of the model (kitebridge/characterize.py); then one whole-circuit run
     reads f at gamma -2000, 0 and +2000 ppm. The noise floor is the model's estimate from the blocks' .noise runs."""
-    from kitebridge import characterize, model, noise
-
     blocks = characterize.characterize(corner, FUNCTION_TF, FUNCTION_TR)
     parameters = characterize.parameters(blocks)
     transconductance = model.transconductance(parameters)
@@ -625,25 +491,22 @@ def settle_time(rising, tolerance=0.01, final_periods=2):
 
 
 def startup_wave(corner):
-    """FOUT of the start-up run, as (time, values). The ramp runs on gear and the rest on the steady stretches'
-    steps; a run that stops starts again with the next solver setting."""
+    """FOUT of the start-up run, as (time, values); a run that stops starts again with the next solver setting."""
     segment = Segment(trim.TF_RESET, trim.TR_REFERENCE)
+    settings = solvers(corner)
     wall = time.time()
     try:
-        for number, solver in enumerate(SOLVERS):
-            deck = core_deck(corner, segment, f"kitebridge startup at {corner.name}", solver.deck, ramp=STARTUP_RAMP)
+        for number, solver in enumerate(settings):
+            deck = core_deck(corner, segment, f"kitebridge startup at {corner.name}", solver, ramp=STARTUP_RAMP)
             folder = corner.folder / ("startup" if number == 0 else f"startup.retry{number}")
             run = session.Session(deck, folder, SIGNALS[:1], horizon=STARTUP_END + 1e-6)
             try:
-                run.advance(STARTUP_RAMP)
-                if solver.steady:
-                    run.option(solver.steady)
                 run.advance(STARTUP_END)
                 return run.waves()
             except session.SolverStop as error:
-                if number == len(SOLVERS) - 1:
+                if number == len(settings) - 1:
                     raise BenchError(f"startup: {error}") from None
-                print(f"# startup: timestep too small with {solver}; the run starts again with the next setting",
+                print(f"# startup: timestep too small with '{solver}'; the run starts again with the next setting",
                       flush=True)
             except session.SessionError as error:
                 raise BenchError(f"startup: {error}") from None
@@ -670,7 +533,7 @@ def main(argv=None):
         argv = sys.argv[1:]
     parser = argparse.ArgumentParser(description="whole-circuit benches of kb_core")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--process", choices=sorted(spice.CORNER_LIBS),
+    parser.add_argument("--process", choices=sorted(CORNER_LIBS),
                         help="run outside signoff at this process, with --vdd and --temp")
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--vddd", type=float, default=1.2)

@@ -13,13 +13,12 @@ measured:
   bridge currents and biases. It gives DA1's current against the bridge voltage, offset included, and DA2's.
 """
 
-import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from kitebridge import model, spice, waves
-from kitebridge.bench import BenchError, ROOT
+from kitebridge import model, waves
+from kitebridge.ngspice import BLOCK_SOLVER, BLOCK_SOLVERS, ROOT, BenchError, code_pins, echoed, pins, run
 
 GAMMA_STEP = 2000e-6
 R_BRIDGE = 1000.0
@@ -30,42 +29,17 @@ STEP_V = 0.05
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def code_pins(prefix, code, width):
-    """Code lines at VDD levels, as the level shifters drive them. They are ideal: behind 1 kOhm a code pin is
-    a node with a picosecond time constant, where ngspice stops (doc/failures.rst)."""
-    lines = []
-    for bit, value in enumerate(bits(code, width)):
-        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if value else '0'}}}")
-        lines.append(f"v{prefix}b{bit} {prefix}b{bit} 0 {{{'0' if value else 'vdd'}}}")
-    return lines
-
-
-def pins(prefix, width):
-    return " ".join(f"{prefix}{bit}" for bit in range(width)) + " " + " ".join(f"{prefix}b{bit}" for bit in range(width))
-
-
 def header(corner, title):
     return [f"* {title}"] + corner.header + [f".include {corner.netlist}"]
 
 
-# Transient decks carry SOLVER where their options go. The first setting is the faster; where ngspice stops on
-# it ("timestep too small"), the deck runs again on the next, and says so.
-SOLVER = "* solver"
-SOLVERS = (".option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15 klu",
-           ".option method=gear reltol=1e-4 klu")
-
-
 def run_deck(corner, name, lines):
     folder = corner.folder / name
-    settings = SOLVERS if SOLVER in lines else (None,)
+    settings = BLOCK_SOLVERS if BLOCK_SOLVER in lines else (None,)
     for attempt, setting in enumerate(settings):
-        text = "\n".join(setting if line == SOLVER else line for line in lines) + "\n"
+        text = "\n".join(setting if line == BLOCK_SOLVER else line for line in lines) + "\n"
         try:
-            log = spice.run(text, folder)
+            log = run(text, folder)
         except (RuntimeError, OSError) as error:
             log = str(error)
             if "timestep too small" not in log.lower():
@@ -77,17 +51,6 @@ def run_deck(corner, name, lines):
             raise BenchError(f"{name}: ngspice stopped short:\n{log[-1500:]}")
         print(f"# {name}: timestep too small with '{setting}'; the deck runs again with the next setting",
               flush=True)
-
-
-def echoed(log, names, deck):
-    """Figures that a deck printed as 'name = value'."""
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
-        if not match:
-            raise BenchError(f"{deck}: no figure {name}")
-        values[name] = float(match.group(1))
-    return values
 
 
 def window_mean(time_axis, value, start, stop):
@@ -144,7 +107,7 @@ def at(microseconds):
 
 def drive_deck(corner, tf, tr):
     lines = header(corner, "kitebridge model: drive")
-    lines += [f".include {ROOT / 'tb' / 'kb_bridge.sp'}", SOLVER, "",
+    lines += [f".include {ROOT / 'tb' / 'kb_bridge.sp'}", BLOCK_SOLVER, "",
               f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"]
     lines += code_pins("tfh", tf, 7) + code_pins("trh", tr, 5)
     lines += ["",
@@ -152,7 +115,7 @@ def drive_deck(corner, tf, tr):
               "vmda1 ibda1s ibda1 0", "vmda2 ibda2s ibda2 0",
               f"xrbank ibo rbo g1a g1b g2a g2b {pins('trh', 5)} vdd 0 kb_rbank",
               "xda1 vdd 0 senp senn ck ckb g1a g1b da1out ibda1 la1 la1 lc1 lc1 kb_da1",
-              "xda2 vdd 0 excp ibo ck ckb g2a g2b vtda2 ibda2 la2 la2 lc2 lc2 kb_da nout=1.05", "vmda2o vtda2 vt 0",
+              "xda2 vdd 0 excp ibo ck ckb g2a g2b vtda2 ibda2 la2 la2 lc2 lc2 kb_da2 nout=1.05", "vmda2o vtda2 vt 0",
               "xlogic vdd 0 set rst v2 ck ckb ph phb fout kb_logic", ""]
     lines += ["* bridge with gamma stepped; R_bo returns through vrbo",
               "vexc excp exc 0", "vrbo rbo rbow 0", "xbridge exc senp senn rbow 0 gam rbs rw kb_bridge",
@@ -286,7 +249,7 @@ def loop_segments(corner, drive):
 
 def loop_deck(corner, drive):
     lines = header(corner, "kitebridge model: loop")
-    lines += [SOLVER, "", "vdd vdd 0 {vdd}", "",
+    lines += [BLOCK_SOLVER, "", "vdd vdd 0 {vdd}", "",
               "* bias currents as kb_igen gives them"]
     for name, node in (("int", "ibint"), ("c1", "ibc1"), ("c2", "ibc2"), ("c3", "ibc3")):
         lines.append(f"ib{name} vdd {node} {drive.bias[name]:.6e}")
@@ -422,7 +385,7 @@ def transfer_deck(corner, drive, tr):
               "* both transconductors on kb_igen's biases, outputs held at VDD/2",
               f"ibda1 vdd ibda1 {drive.bias['da1']:.6e}", f"ibda2 vdd ibda2 {drive.bias['da2']:.6e}",
               "xda1 vdd 0 senp senn ck ckb g1a g1b out1 ibda1 la1 la1 lc1 lc1 kb_da1",
-              "xda2 vdd 0 exc ibo ck ckb g2a g2b out2 ibda2 la2 la2 lc2 lc2 kb_da nout=1.05",
+              "xda2 vdd 0 exc ibo ck ckb g2a g2b out2 ibda2 la2 la2 lc2 lc2 kb_da2 nout=1.05",
               "vo1 out1 0 {vdd/2}", "vo2 out2 0 {vdd/2}",
               "* chopper held in one state, then the other", "vck ck 0 {vdd}", "vckb ckb 0 0", ""]
     start, stop = TRANSFER_GAMMAS[0], TRANSFER_GAMMAS[-1]

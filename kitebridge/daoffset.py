@@ -1,6 +1,6 @@
 """DA1's input offset by device group: python3 -m kitebridge.daoffset, a command bench under signoff.
 
-Each mismatch sample runs tb/kb_da_offset.sp once with every device's mismatch on, and once for each group of
+Each mismatch sample runs tb/kb_da1_offset.sp once with every device's mismatch on, and once for each group of
 kb_da1's devices with that group's mismatch alone (the kit's models take mm_ok=0 on an instance and then draw no
 shift for it). Over the samples the sigma of each group's offset gives its share of the whole. Capacitors are
 left out, because they carry no DC current, and a device that no group names is counted under "other".
@@ -9,11 +9,9 @@ left out, because they carry no DC current, and a device that no group names is 
 import re
 import sys
 
-from kitebridge import spice
-from kitebridge.bench import ROOT, BenchError, corner_from_environment, emit
-from kitebridge.characterize import echoed
+from kitebridge.ngspice import ROOT, BenchError, corner_from_environment, echoed, emit, run
 
-DECK = ROOT / "tb" / "kb_da_offset.sp"
+DECK = ROOT / "tb" / "kb_da1_offset.sp"
 CELL = "kb_da1"
 
 GROUPS = {
@@ -81,7 +79,7 @@ def offset(corner, folder, cells):
     (folder / "cells.spice").write_text(cells)
     text = "\n".join([f"* {DECK.name}, {folder.name}"] + corner.header + [".include cells.spice"] + deck_body())
     try:
-        log = spice.run(text + "\n", folder)
+        log = run(text + "\n", folder)
     except RuntimeError as error:
         raise BenchError(str(error)) from None
     return echoed(log, ["vos_mv"], folder)["vos_mv"]

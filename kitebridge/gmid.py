@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kitebridge import spice
+from kitebridge import ngspice
 
 LENGTHS_UM = (0.45, 1.0, 2.0, 4.0)
 WIDTH_UM = 10.0
@@ -20,7 +20,7 @@ VDS = 1.0
 def sweep_deck(device, length_um, process, temp):
     sign = -1 if device == "pmos" else 1
     lines = [f"* gm/ID sweep {device} L={length_um}u"]
-    lines += spice.model_lines(process)
+    lines += ngspice.model_lines(process)
     lines += [
         f".temp {temp}",
         f"vd d 0 {sign * VDS}",
@@ -38,7 +38,7 @@ def sweep_deck(device, length_um, process, temp):
 
 def table(device, length_um, process="tt", temp=27, folder="build/gmid"):
     run_folder = Path(folder) / f"{process}_{device}_{length_um}"
-    spice.run(sweep_deck(device, length_um, process, temp), run_folder)
+    ngspice.run(sweep_deck(device, length_um, process, temp), run_folder)
     data = np.loadtxt(run_folder / "sweep.txt")
     vgs = np.abs(data[:, 0])
     current = np.abs(data[:, 1])
@@ -51,7 +51,7 @@ def table(device, length_um, process="tt", temp=27, folder="build/gmid"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--process", default="tt", choices=sorted(spice.CORNER_LIBS))
+    parser.add_argument("--process", default="tt", choices=sorted(ngspice.CORNER_LIBS))
     parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args(argv)
 

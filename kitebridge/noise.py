@@ -17,8 +17,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from kitebridge import characterize, spice
-from kitebridge.bench import BenchError, corner_from_process
+from kitebridge.ngspice import CORNER_LIBS, BenchError, code_pins, corner_from_process, echoed, pins, run
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -208,8 +207,8 @@ def igen_deck(corner, tf):
     vdd = corner.vdd
     lines = deck_start(corner, f"kb_igen noise at TF {tf}")
     lines += [f"vdd vdd 0 {vdd:g} ac 1", "vph ph 0 0", f"vphb phb 0 {vdd:g}"]
-    lines += characterize.code_pins("tf", tf, 7)
-    lines += ["xig vdd 0 exc ibo iz vt ph phb ga ga " + characterize.pins("tf", 7) + " ibda1 ibda2 ibint ibc1 ibc2 ibc3 "
+    lines += code_pins("tf", tf, 7)
+    lines += ["xig vdd 0 exc ibo iz vt ph phb ga ga " + pins("tf", 7) + " ibda1 ibda2 ibint ibc1 ibc2 ibc3 "
               "kb_igen", "cvt vt 0 0.2p", "",
               "* outputs through ammeters, read as voltages of 1 V/A",
               "vmexc exc excm 0", "rexc excm 0 1k noisy=0",
@@ -232,7 +231,7 @@ def igen_deck(corner, tf):
 
 def rbank_lines(tr, vdd, g1a, g1b):
     """kb_rbank at code tr with R_G1 from g1a to g1b. R_bo and R_G2 are shorted to ground."""
-    return characterize.code_pins("tr", tr, 5) + [f"xrg1 0 0 {g1a} {g1b} 0 0 {characterize.pins('tr', 5)} vdd 0 kb_rbank"]
+    return code_pins("tr", tr, 5) + [f"xrg1 0 0 {g1a} {g1b} 0 0 {pins('tr', 5)} vdd 0 kb_rbank"]
 
 
 def da1_deck(corner, tr, common_mode, bias):
@@ -304,7 +303,7 @@ def run_deck(text, folder, cpu_seconds, name):
     """Run one deck in its own folder and keep its CPU time in cpu_seconds[name]."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        log = spice.run(text, folder, f"{name}.sp")
+        log = run(text, folder, f"{name}.sp")
     except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         raise NoiseError(f"{name}: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -319,7 +318,7 @@ def run_deck(text, folder, cpu_seconds, name):
 
 def echoed(log, name):
     try:
-        return characterize.echoed(log, [name], "noise")[name]
+        return echoed(log, [name], "noise")[name]
     except BenchError as error:
         raise NoiseError(str(error)) from None
 
@@ -666,7 +665,7 @@ def summary(densities, params):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block noise from .noise and the deviation of gamma at each gate")
-    parser.add_argument("--process", choices=sorted(spice.CORNER_LIBS), required=True)
+    parser.add_argument("--process", choices=sorted(CORNER_LIBS), required=True)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vddd", type=float)
     parser.add_argument("--temp", type=float)

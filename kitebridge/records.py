@@ -15,8 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kitebridge import characterize, model, trim, waves
-from kitebridge.bench import MODEL_GAMMAS, ROOT, TRIM_TEMP, TRIM_VDD, BenchError, corner_from_process
+from kitebridge import characterize, model, noise, trim, waves
+from kitebridge.bench import MODEL_GAMMAS
+from kitebridge.ngspice import ROOT, TRIM_TEMP, TRIM_VDD, BenchError, corner_from_process
 
 # sign-off corners as processes outside signoff: process, vdd, vddd, temp
 CORNERS = {"tt": ("tt", 3.3, 1.2, 27.0), "ss_cold": ("ss", 3.0, 1.08, -40.0), "ff_hot": ("ff", 3.6, 1.32, 125.0)}
@@ -327,8 +328,6 @@ def record_linearity():
 # ---- allan ---------------------------------------------------------------------------------------------------
 
 def allan_corner(name):
-    from kitebridge import noise
-
     started = time.time()
 
     def run():

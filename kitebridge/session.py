@@ -2,11 +2,9 @@
 
 A whole-circuit bench trims a part and then steps gamma, R_B and the wires on the same running circuit: each
 change costs one settling time and one core period, not a new start-up. ngspice runs in this process on one
-thread; `stop when time > t` pauses the transient and `resume` continues it. The transient is the deck's own .tran
-card, started with `run`, so that `option` between pauses reaches the running analysis (ngspice copies its task's
-options into the circuit at every resume; a `tran` command would run a task of its own, which `option` does not
-reach). Everything ngspice prints goes to the run folder's log. A transient that stops short of the time asked
-for (timestep too small, a crash) raises SessionError with the end of the log; such a run cannot be resumed.
+thread; `stop when time > t` pauses the transient and `resume` continues it. Everything ngspice prints goes to
+the run folder's log. A transient that stops short of the time asked for (timestep too small, a crash) raises
+SessionError with the end of the log.
 """
 
 import ctypes
@@ -16,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from kitebridge.ngspice import ROOT, BenchError
+
 LIBRARY = "ngspice"
 
 _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -31,7 +30,7 @@ class _VectorInfo(ctypes.Structure):
                 ("v_length", ctypes.c_int)]
 
 
-class SessionError(RuntimeError):
+class SessionError(BenchError):
     """ngspice could not load the deck or did not reach the time asked for."""
 
 
@@ -124,13 +123,10 @@ class Session:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = self.folder / "deck.sp"
-        lines = deck_text.rstrip().splitlines()
-        if not lines or lines[-1].strip().lower() != ".end":
-            raise SessionError("the deck does not end with .end")
-        lines[-1:] = [f".tran {step} {horizon:.6e} 0 {max_step}", ".end"]
-        self.deck.write_text("\n".join(lines) + "\n")
+        self.deck.write_text(deck_text)
         self.log = self.folder / "deck.log"
         self.signals = list(signals)
+        self.tran = f"tran {step} {horizon:.6e} 0 {max_step}"
         self.horizon = horizon
         self.started = False
         self.spice = library()
@@ -168,7 +164,7 @@ class Session:
             raise SessionError(f"{until:.4g} s lies beyond the run's horizon of {self.horizon:.4g} s")
         self.spice.command("delete all")
         self.spice.command(f"stop when time > {until:.9e}")
-        self.spice.command("resume" if self.started else "run")
+        self.spice.command("resume" if self.started else self.tran)
         self.started = True
         reached = self.now()
         self.write_log()
@@ -176,10 +172,6 @@ class Session:
             tail = self._text()[-2000:]
             raise SolverStop(f"the transient stopped at {reached:.6g} s, short of {until:.6g} s:\n{tail}")
         return reached
-
-    def option(self, text):
-        """Set solver options for the rest of the run, from the next time point on."""
-        self.spice.command(f"option {text}")
 
     def alter(self, source, value):
         """Set an independent source to a new constant value from now on."""

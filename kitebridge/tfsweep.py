@@ -11,16 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
-from kitebridge import spice, trim
+from kitebridge import ngspice, trim
 
-ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
 VDD = 3.3
 
 
 def deck(process):
-    lines = [f"* kb_igen TF sweep at {process}"] + spice.model_lines(process)
-    lines += [".temp 27", f".param vdd={VDD}", f".include {ROOT / 'netlist' / 'kb_igen.sp'}", "vdd vdd 0 {vdd}"]
+    lines = [f"* kb_igen TF sweep at {process}"] + ngspice.model_lines(process)
+    lines += [".temp 27", f".param vdd={VDD}", f".include {ngspice.ROOT / 'netlist' / 'kb_igen.sp'}", "vdd vdd 0 {vdd}"]
     for bit in range(7):
         lines.append(f"vtf{bit} tf{bit} 0 0")
         lines.append(f"vtfb{bit} tfb{bit} 0 {VDD}")
@@ -28,12 +27,10 @@ def deck(process):
               "viz iz 0 {vdd/2}", "cvt vt 0 0.2p"]
     for name in ("ibda1", "ibda2", "ibint", "ibc1", "ibc2", "ibc3"):
         lines.append(f"xd{name} {name} {name} 0 0 sg13_hv_nmos w=10u l=2u ng=1")
-    pins = " ".join(f"tf{b}" for b in range(7)) + " " + " ".join(f"tfb{b}" for b in range(7))
-    lines.append(f"xig vdd 0 exc ibo iz vt ph phb ga ga {pins} ibda1 ibda2 ibint ibc1 ibc2 ibc3 kb_igen")
+    lines.append(f"xig vdd 0 exc ibo iz vt ph phb ga ga {ngspice.pins('tf', 7)} ibda1 ibda2 ibint ibc1 ibc2 ibc3 kb_igen")
     lines += [".control", "set num_threads=1"]
     for code in range(CODES):
-        for bit in range(7):
-            high = (code >> bit) & 1
+        for bit, high in enumerate(ngspice.code_bits(code, 7)):
             lines.append(f"alter vtf{bit} dc = {VDD if high else 0}")
             lines.append(f"alter vtfb{bit} dc = {0 if high else VDD}")
         lines.append("op")
@@ -43,7 +40,7 @@ def deck(process):
 
 
 def sweep(process, folder):
-    log = spice.run(deck(process), Path(folder) / process)
+    log = ngspice.run(deck(process), Path(folder) / process)
     currents = {}
     for match in re.finditer(r"code_(\d+) = ([-+0-9.eE]+)", log):
         currents[int(match.group(1))] = float(match.group(2))
@@ -69,7 +66,7 @@ def summary(r_ref):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--process", nargs="+", default=["tt", "ss", "ff"], choices=sorted(spice.CORNER_LIBS))
+    parser.add_argument("--process", nargs="+", default=["tt", "ss", "ff"], choices=sorted(ngspice.CORNER_LIBS))
     parser.add_argument("--folder", default="build/tfsweep")
     args = parser.parse_args(argv)
     print("# kb_igen schematic, 27 C, 3.3 V, all 128 TF codes")

@@ -27,7 +27,7 @@ XRBANK IBO RBO G1A G1B G2A G2B TRH0 TRH1 TRH2 TRH3 TRH4 TRHB0 TRHB1 TRHB2 TRHB3 
 
 * DA1 on the bridge outputs, DA2 on the bridge top against R_bo
 XDA1 VDD VSS SENP SENN CK CKB G1A G1B INT IBDA1 LA1 LB1 LC1 LD1 kb_da1
-XDA2 VDD VSS EXC IBO CK CKB G2A G2B VT IBDA2 LA2 LB2 LC2 LD2 kb_da nout=1.05
+XDA2 VDD VSS EXC IBO CK CKB G2A G2B VT IBDA2 LA2 LB2 LC2 LD2 kb_da2 nout=1.05
 
 * integrator and window
 XINT VDD VSS INT V1 CF VTL VTH IBINT kb_integ

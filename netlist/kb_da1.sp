@@ -2,7 +2,7 @@
 .subckt kb_da1 VDD VSS INP INN CK CKB GA GB OUT IB LA LB LC LD
 
 * input device and its n-well
-* The well's junction to the substrate is in no model and loads GA and GB, so it is drawn here as in kb_da:
+* The well's junction to the substrate is in no model and loads GA and GB, so it is drawn here as in kb_da2:
 * active plus a 1.5 um tie ring a side at 0.070 fF/um2 and 0.47 fF/um, 0.24 pF for 1000u/1.5u in 20 fingers.
 .param win=1000u lin=1.5u ngin=20
 .param lact={ngin*lin + 0.68u + (ngin-1)*0.38u}

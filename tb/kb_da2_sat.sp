@@ -1,6 +1,6 @@
-kb_da DA2 saturation margins over its input range, both chopper phases
+kb_da2 DA2 saturation margins over its input range, both chopper phases
 .include ../netlist/kb_igen.sp
-.include ../netlist/kb_da.sp
+.include ../netlist/kb_da2.sp
 
 vdd vdd 0 {vdd}
 vck ck 0 {vdd}
@@ -46,7 +46,7 @@ xrg ga gb 0 rppd w=2u l=30.7u b=0
 vo out0 0 {vdd/2}
 ro out out0 16.5k
 co out 0 0.2p
-xda vdd 0 inp inn ck ckb ga gb out ib2 la la lc lc kb_da nout=1.05
+xda vdd 0 inp inn ck ckb ga gb out ib2 la la lc lc kb_da2 nout=1.05
 
 .control
 set num_threads=1

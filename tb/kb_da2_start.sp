@@ -1,6 +1,6 @@
-kb_da DA2 start-up from a 0.5 us supply ramp, biased by kb_igen, output into the V_T divider
+kb_da2 DA2 start-up from a 0.5 us supply ramp, biased by kb_igen, output into the V_T divider
 .include ../netlist/kb_igen.sp
-.include ../netlist/kb_da.sp
+.include ../netlist/kb_da2.sp
 
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 
@@ -45,7 +45,7 @@ rp inp0 inp 1k
 rn inn0 inn 1k
 xrg ga2 gb2 0 rppd w=2u l=30.7u b=0
 vib ibda2 ib 0
-xda vdd 0 inp inn vdd 0 ga2 gb2 out ib la la lc lc kb_da nout=1.05
+xda vdd 0 inp inn vdd 0 ga2 gb2 out ib la la lc lc kb_da2 nout=1.05
 vmo out vt 0
 cvt vt 0 0.2p
 

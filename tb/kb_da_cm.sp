@@ -1,5 +1,5 @@
-kb_da common-mode range: DA1 and DA2 set-ups from 0.12 to 0.60 V at +-0.8 mV
-.include ../netlist/kb_da.sp
+kb_da1 and kb_da2 common-mode range: DA1 and DA2 set-ups from 0.12 to 0.60 V at +-0.8 mV
+.include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
 
 vdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ vrg2p ga2p gx2p 0
 xrg2p gx2p gb2p 0 rppd w=2u l=30.7u b=0
 vo2p out2pp 0 {vdd/2}
 ro2p out2p out2pp 10
-xa2p vdd 0 in2pp in2pn ck ckb ga2p gb2p out2p ib2p la2p la2p lc2p lc2p kb_da nout=1.05
+xa2p vdd 0 in2pp in2pn ck ckb ga2p gb2p out2p ib2p la2p la2p lc2p lc2p kb_da2 nout=1.05
 
 ib2m vbias ib2m 10u
 vd2m inp2m cm -0.8m
@@ -46,7 +46,7 @@ rw2mn cm in2mn 20
 xrg2m ga2m gb2m 0 rppd w=2u l=30.7u b=0
 vo2m out2mp 0 {vdd/2}
 ro2m out2m out2mp 10
-xa2m vdd 0 in2mp in2mn ck ckb ga2m gb2m out2m ib2m la2m la2m lc2m lc2m kb_da nout=1.05
+xa2m vdd 0 in2mp in2mn ck ckb ga2m gb2m out2m ib2m la2m la2m lc2m lc2m kb_da2 nout=1.05
 
 .control
 set num_threads=1

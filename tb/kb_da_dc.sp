@@ -1,5 +1,5 @@
-kb_da dc transfer: DA1 and DA2 set-ups
-.include ../netlist/kb_da.sp
+kb_da1 and kb_da2 dc transfer: DA1 and DA2 set-ups
+.include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
 
 vdd1 vdd1 0 {vdd}
@@ -31,7 +31,7 @@ vrg2 ga2 gx2 0
 xrg2 gx2 gb2 0 rppd w=2u l=30.5u b=0
 vo2 out2x 0 {vdd/2}
 ro2 out2 out2x 10
-xda2 vdd2 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 lab2 lab2 lcd2 lcd2 kb_da nout=1.05
+xda2 vdd2 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 lab2 lab2 lcd2 lcd2 kb_da2 nout=1.05
 
 .control
 set num_threads=1

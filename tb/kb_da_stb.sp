@@ -1,6 +1,6 @@
-kb_da boost loops of DA1 and DA2, both followers broken, in common and differential mode
+kb_da1 and kb_da2 boost loops of DA1 and DA2, both followers broken, in common and differential mode
 .include ../netlist/kb_igen.sp
-.include ../netlist/kb_da.sp
+.include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
 
 * Both followers' loops are opened at once (LA to LB on the P side, LC to LD on the N side) and driven in phase
@@ -63,7 +63,7 @@ xrg2 ga2 gb2 0 rppd w=2u l=30.7u b=0
 vo2 out20 0 {vdd/2}
 ro2 out2 out20 16.5k
 co2 out2 0 0.2p
-xda2 vdd 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 la2 lb2 lc2 ld2 kb_da nout=1.05
+xda2 vdd 0 inp2 inn2 ck ckb ga2 gb2 out2 ib2 la2 lb2 lc2 ld2 kb_da2 nout=1.05
 vpda2 la2 lb2 dc 0 ac {vac}
 ipda2 0 lb2 dc 0 ac {iac}
 vnda2 lc2 ld2 dc 0 ac {phase*vac}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kitebridge import bench
+from kitebridge import bench, ngspice
 
 
 def test_transfer_error_ideal_is_zero():
@@ -91,8 +91,8 @@ def test_code_bits_follow_the_code():
     assert [values[f"vtf{bit}"] for bit in range(7)] == [0, 1.2, 1.2, 0, 1.2, 1.2, 0]
     assert [values[f"vtr{bit}"] for bit in range(5)] == [0, 0, 0, 0, 1.2]
     assert (values["vgam"], values["vrbs"], values["vrw"]) == (1e-3, 990.0, 20.0)
-    lines = bench.code_sources("tf", 7, 96, 1.2)
-    assert lines[5] == "vtf5 tf5 0 dc 1.2" and lines[4] == "vtf4 tf4 0 dc 0"
+    lines = ngspice.code_params(bench.Segment(96, 1))
+    assert lines[5] == ".param tf5=1" and lines[4] == ".param tf4=0" and lines[7] == ".param tr0=1"
 
 
 def test_a_sample_is_told_by_its_seed(monkeypatch):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kitebridge import bench
+from kitebridge import bench, ngspice
 
 VDD = 3.3
 
@@ -23,10 +23,11 @@ class FakeSession:
         self.high = [True]
         self.alters = 0
         self.advances = 0
-        self.options = []
+
         for line in deck.splitlines():
-            if line.startswith("vtf"):
-                self.code[line.split()[0]] = float(line.split()[-1])
+            if line.startswith(".param tf"):
+                name, value = line.split()[1].split("=")
+                self.code[f"v{name}"] = float(value)
 
     def tf(self):
         return sum(1 << bit for bit in range(7) if self.code[f"vtf{bit}"] > 0.6)
@@ -46,9 +47,6 @@ class FakeSession:
 
     def now(self):
         return self.time
-
-    def option(self, text):
-        self.options.append(text)
 
     def alter(self, source, value):
         self.alters += 1
@@ -73,8 +71,8 @@ class FakeSession:
 
 
 def run(tmp_path, first):
-    corner = bench.Corner("tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
-    return bench.CoreRun(corner, "fake", first, bench.SOLVERS[0], open_session=FakeSession)
+    corner = ngspice.Corner("tt", "tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
+    return bench.CoreRun(corner, "fake", first, ngspice.FAST, open_session=FakeSession)
 
 
 def test_reading_of_a_steady_part(tmp_path):
@@ -134,7 +132,7 @@ class StoppingSession(FakeSession):
 def test_a_solver_stop_repeats_the_run_with_the_next_setting(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.session, "Session", StoppingSession)
     StoppingSession.opened = 0
-    corner = bench.Corner("tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
+    corner = ngspice.Corner("tt", "tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
     core = bench.Core(corner, "stop")
     reading = core.read(bench.Segment(58, 16))
     core.close()
@@ -142,14 +140,12 @@ def test_a_solver_stop_repeats_the_run_with_the_next_setting(tmp_path, monkeypat
     assert reading.frequency == pytest.approx(1e6, rel=1e-3)
 
 
-def test_steady_stretches_change_the_steps_and_code_changes_settle_on_gear(tmp_path):
-    core = run(tmp_path, bench.Segment(58, 16))
-    assert core.session.options == [bench.STEADY_STEPS]
-    core.read(bench.Segment(58, 16))
-    core.read(bench.Segment(58, 16, 1e-3))
-    assert core.session.options == [bench.STEADY_STEPS]
-    core.read(bench.Segment(63, 16, 1e-3))
-    assert core.session.options == [bench.STEADY_STEPS, bench.SETTLING_STEPS, bench.STEADY_STEPS]
+def test_the_ss_process_runs_on_gear():
+    corner = ngspice.Corner("ss_cold", "ss", [], Path("cells.spice"), 3.0, 1.08, -40.0, Path("."))
+    assert ngspice.solvers(corner) == (ngspice.TIGHT, ngspice.PLAIN)
+    assert ngspice.solvers(corner.at_trim_conditions()) == (ngspice.TIGHT, ngspice.PLAIN)
+    tt = ngspice.Corner("tt", "tt", [], Path("cells.spice"), VDD, 1.2, 27.0, Path("."))
+    assert ngspice.solvers(tt)[0] == ngspice.FAST and ngspice.solvers(tt)[-1] == ngspice.PLAIN
 
 
 def test_a_stop_on_the_last_setting_fails_the_bench(tmp_path, monkeypatch):
@@ -158,8 +154,8 @@ def test_a_stop_on_the_last_setting_fails_the_bench(tmp_path, monkeypatch):
             raise bench.session.SolverStop("the transient stopped")
 
     monkeypatch.setattr(bench.session, "Session", AlwaysStopping)
-    corner = bench.Corner("tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
+    corner = ngspice.Corner("tt", "tt", [], Path(tmp_path / "cells.spice"), VDD, 1.2, 27.0, Path(tmp_path))
     core = bench.Core(corner, "stop")
     with pytest.raises(bench.BenchError):
         core.read(bench.Segment(58, 16))
-    assert core.attempt == len(bench.SOLVERS) - 1
+    assert core.attempt == len(ngspice.solvers(corner)) - 1

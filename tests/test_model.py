@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kitebridge import characterize, model
+from kitebridge import characterize, model, ngspice
 from kitebridge.bench import BenchError
 
 C0 = 5e-12
@@ -106,8 +106,8 @@ def test_window_mean_and_missing_window():
 
 
 def test_echoed_figure_missing_or_garbled_fails():
-    assert characterize.echoed("r_bo_ohm = 989.3\n", ["r_bo_ohm"], "deck") == {"r_bo_ohm": 989.3}
+    assert ngspice.echoed("r_bo_ohm = 989.3\n", ["r_bo_ohm"], "deck") == {"r_bo_ohm": 989.3}
     with pytest.raises(BenchError):
-        characterize.echoed("r_bo_ohm = nan-ish\n", ["r_bo_ohm"], "deck")
+        ngspice.echoed("r_bo_ohm = nan-ish\n", ["r_bo_ohm"], "deck")
     with pytest.raises(BenchError):
-        characterize.echoed("", ["r_bo_ohm"], "deck")
+        ngspice.echoed("", ["r_bo_ohm"], "deck")

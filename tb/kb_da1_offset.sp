@@ -1,5 +1,5 @@
-kb_da input-referred offset of DA1, both chopper phases
-.include ../netlist/kb_da.sp
+kb_da1 input-referred offset of DA1, both chopper phases
+.include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
 
 vdd vdd 0 {vdd}

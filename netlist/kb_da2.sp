@@ -1,5 +1,5 @@
-* kb_da: chopped PMOS-input transconductor
-.subckt kb_da VDD VSS INP INN CK CKB GA GB OUT IB LA LB LC LD params: nout=1
+* kb_da2: chopped PMOS-input transconductor
+.subckt kb_da2 VDD VSS INP INN CK CKB GA GB OUT IB LA LB LC LD params: nout=1
 
 * input device and its n-well
 * The well's junction to the substrate is in no model, and with the bulk on the source it loads GA and GB. We
@@ -81,4 +81,4 @@ XM5   P5   PD   VDD VDD sg13_hv_pmos w=32u l=2u ng=2
 XMC5  PD   VCP  P5  VDD sg13_hv_pmos w=64u l=0.5u ng=4
 XM6   P6   PD   VDD VDD sg13_hv_pmos w={nout*32u} l=2u ng=2
 XMC6  OUT  VCP  P6  VDD sg13_hv_pmos w={nout*64u} l=0.5u ng=4
-.ends kb_da
+.ends kb_da2

@@ -1,5 +1,5 @@
-kb_da settling after a chop, DA1 at 0 and 0.8 mV
-.include ../netlist/kb_da.sp
+kb_da1 settling after a chop, DA1 at 0 and 0.8 mV
+.include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
-kb_da closed-loop bandwidth of DA1, output current against the differential input
-.include ../netlist/kb_da.sp
+kb_da1 closed-loop bandwidth of DA1, output current against the differential input
+.include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
 
 vdd vdd 0 {vdd}

@@ -27,9 +27,9 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
  +--+--------------+---------------------+   |
  W2 | SENP      W3 | SENN                    |
  +--v--------------v----+  I_g  +----------+ | V1   +----------------+ SET
- | DA1 kb_da [R_G1] CK  |------>| kb_integ |-+----->| C1  V1 > 3VDD/4 |-----+
+ | DA1 kb_da1 [R_G1] CK |------>| kb_integ |-+----->| C1  V1 > 3VDD/4 |-----+
  +----------------------+  IZ ->| C0       |        | C2  V1 < VDD/4  |-RST-+--> kb_logic: latch VSW,
- EXC, IBO --> DA2 kb_da [R_G2] CK -- I_T --> VT --->| C3  V1 vs VT    |-V2--+    phases CK PH,
+ EXC, IBO --> DA2 kb_da2 [R_G2] CK - I_T --> VT --->| C3  V1 vs VT    |-V2--+    phases CK PH,
                                                     +----------------+           EX-OR --> FOUT
 ```
 
@@ -155,8 +155,8 @@ SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages (numpy, scipy, 
 | folder | content |
 |---|---|
 | netlist/ | one block a file, and kb_core.sp |
-| tb/ | benches, the bench bridge tb/kb_bridge.sp, and tb/blocks.toml for the block benches |
-| kitebridge/ | frequency and duty extraction, trim procedure, whole-circuit benches on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), DA1's offset by device group (daoffset.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
+| tb/ | tb/whole_circuit.sp, the deck of the whole-circuit benches that give the results table; the bench bridge tb/kb_bridge.sp; the block benches, listed in tb/blocks.toml |
+| kitebridge/ | the simulator layer (ngspice.py: corners, solver settings, deck runs, figures, code pins), frequency and duty extraction, trim procedure, whole-circuit benches (bench.py) on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), DA1's offset by device group (daoffset.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
 | rtl/ | the trim register kb_trim.sv and its self-checking Icarus bench |
 | flow/ | the script, configuration and constraints that take kb_trim through OpenROAD-flow-scripts |
 | layout/ | the KLayout script that draws kb_igen, the merge of its extracted fingers, our own check of two layout rules |
