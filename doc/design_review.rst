@@ -203,13 +203,14 @@ section after the table gives every row the case or the argument that shows it c
        two 1 pF capacitors from the fold nodes DP and DN to the shared sink gate VSB, which damp the common mode
        alone (in phase they lift VSB and the sinks take the signal off the fold, in anti-phase VSB stays put),
        cascoded follower sources and 338 fF with a 13 kOhm lead zero.
-     - stability bench in CI (kb_igen biases, every loop in both switch states), da_stb block bench, the planted
-       fault tests/faults/da1_cm_damping.patch
+     - stability bench in CI (kb_igen biases, every loop in both switch states), the da_stb block deck in CI with
+       the project's row da1_cm_margin, the planted fault tests/faults/da1_cm_damping.patch
      - Stability bench (clean-clone .ci/run at 22692d9, kb_igen extracted): DA1 and DA2 together 65.6, 67.6 and 65.0
        degrees at tt, ss_cold and ff_hot, the worse of both modes and both switch states. da_stb
        (doc/runs/blocks.txt, schematic): DA1 65.6/66.1, 67.6/67.6 and 65.8/65.0 degrees in common/differential mode,
        DA2 80.4/90.3, 83.1/92.0 and 77.3/88.6. The planted fault fails stability_da at 48.3 to 57.4 degrees in the
-       same run.
+       same run; it is now aimed at da1_cm_margin, which da_stb reads at 50.2, 48.3 and 57.4 degrees with the fault
+       applied (signoff sim of tb/blocks.toml on a patched copy, schematic).
    * - SR-2
      - At 0.416 mV sigma DA1's offset gives rho = V_os / 4 mV a sigma of 0.10, and the nonlinearity grows by about
        rho^2 / 20 of span. In 39 further trimmed samples at tt, at seeds that CI does not use, 4 failed the 0.3%
@@ -268,12 +269,13 @@ section after the table gives every row the case or the argument that shows it c
      - Clean-clone .ci/run at 22692d9 (kb_igen.toml, SIGNOFF PASS): mirror_match +4.7 to +5.5 ppm with the wire
        resistance, mirror_centroid 0 um. The planted halves pass LVS, read 124 um and fail mirror_centroid.
    * - SR-6
-     - tb/startup.sp ran to 20 us and took the final frequency from its last two core periods, so a slow tail
+     - The start-up deck ran to 20 us and took the final frequency from its last two core periods, so a slow tail
        would read about 14 us and pass against the 50 us limit.
      - a slow start-up would sign off
      - The bench fails unless the last whole core periods agree to within 1e-3 of the period over the loop's
        slowest time constant (2 us, kb_igen's start), so the final frequency is known to a tenth of the 1% bound.
-     - startup in CI, tests/test_bench.py (test_settle_time_fails_on_a_moving_tail)
+     - startup in CI (now a command bench on the held-open engine, kitebridge/bench.py), tests/test_bench.py
+       (test_settle_time_fails_on_a_moving_tail)
      - Startup (clean-clone .ci/run at 22692d9): 8.96, 9.41 and 9.05 us at tt, ss_cold and ff_hot, with the last
        periods steady; the pytest case with a slow tail fails as it must.
    * - SR-7
@@ -370,15 +372,24 @@ failed on a real circuit, or the argument why its figure moves with the fault it
        transconductor and kb_igen repairs moved it from 2.31 mA, so a bias error of that size shows in the figure.
    * - stability_igen, stability_integrator, stability_da
      - Every loop is opened where kb_core closes it and read by double injection in each of its modes and switch
-       states. With DA1 as it stood before SR-1, stability_da read 40.5 degrees at tt and failed. The planted
-       fault tests/faults/da1_cm_damping.patch leaves out DA1's common-mode damping, which leaves that loop 48 to
-       57 degrees (da_stb), and stability_da must fail, on an ac bench of a few CPU-minutes.
+       states. With DA1 as it stood before SR-1, stability_da read 40.5 degrees at tt and failed, and without DA1's
+       common-mode damping it read 48.3 to 57.4 degrees.
+   * - da1_cm_margin
+     - DA1's common-mode boost loop in its block deck (da_stb), both followers broken. The planted fault
+       tests/faults/da1_cm_damping.patch leaves out DA1's common-mode damping, which leaves that loop 48 to 57
+       degrees, and the row must fail; CI then reruns a deck of a few seconds, not the stability bench.
    * - startup
      - The bench fails when the last core periods are still moving (SR-6); tests/test_bench.py holds a slow tail
-       that the figure would otherwise have read as settled.
-   * - model_agreement, model_agreement_tt
+       that the figure would otherwise have read as settled. A run ending at 16 us failed that test at tt.
+   * - model_agreement
      - The planted fault tests/faults/rbank_code_order.patch reverses the R_bo bank's code bus in kb_core, which
-       the whole-circuit sweep sees and the model's block runs do not; model_agreement_tt fails in CI.
+       the whole-circuit sweep sees and the model's block runs do not; model_agreement failed on it in the CI runs
+       up to 22692d9, when a tt-only copy of the row carried the fault.
+   * - duty_reset_tt
+     - The untrimmed duty at TR 16 on a 1 kOhm bridge, from the function bench at tt (52.2%): R_bo(16) within 2% of
+       1 kOhm. The planted fault tests/faults/rbank_code_order.patch sends code 16 to the bank as code 1, R_bo is
+       14% high and the duty falls to about 27%, so the row fails on a run of a few CPU-minutes; the model bench
+       no longer reruns for it.
    * - noise_floor
      - A stretch row that gates nothing. It is read from each block's .noise at the bias that kb_igen gives.
    * - logic_bench

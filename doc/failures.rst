@@ -400,10 +400,11 @@ named is only the first one that ngspice checks. itl4 of 40 or 100 changed nothi
 ``resume`` starts the run again from zero. method=trap with trtol=3 took about half the time points of gear with
 trtol=1 and read the trimmed part's f0 within 5 ppm of it (gear with trtol=3 read 25 ppm high), but it stopped in
 every run tried on the ss process (five of five, at 27 C and at -40 C). At tt and ff_hot it stopped in 4 of 14
-runs of a whole signoff run, three of them in the first 1.5 us. A second scheme started every run on gear and
-went over to trapezoidal steps after 3 us (``option`` between pauses reaches a run started with ``run``): it
-stopped in 9 of 22 runs, later in each run, and took 143 CPU-minutes against 96 for the first. So runs on the ss
-process take gear with trtol=1, the others trapezoidal steps from time zero, and a run that stops starts again on
-trapezoidal steps at trtol=2.9 (a time grid of its own), then on gear. A start-up run ending at 16 us instead of 20
-failed its own steadiness test at tt, with its last core periods still 0.7% apart, so the start-up bench keeps
-20 us.
+runs of a whole signoff run, three of them mismatch samples in their first 1.5 us, and a retry at trtol=2.9
+stopped there too. Starting every run on gear and going over to trapezoidal steps after 3 us (``option`` between
+pauses reaches a run started with ``run``), with gear again after each code change, stopped in 9 of 22 runs,
+later in each, ss_cold included; as a retry alone it carried one of those samples to 17 us before it stopped. So
+runs on the ss process take gear with trtol=1; the others start on trapezoidal steps, and a run that stops starts
+again on trapezoidal steps at trtol=2.9 (a time grid of its own), then on gear, then on gear without the shunts.
+A start-up run ending at 16 us instead of 20 failed its own steadiness test at tt, with its
+last core periods still 0.7% apart, so the start-up bench keeps 20 us.

@@ -499,10 +499,10 @@ def startup_wave(corner):
         for number, solver in enumerate(settings):
             deck = core_deck(corner, segment, f"kitebridge startup at {corner.name}", solver, ramp=STARTUP_RAMP)
             folder = corner.folder / ("startup" if number == 0 else f"startup.retry{number}")
-            run = session.Session(deck, folder, SIGNALS[:1], horizon=STARTUP_END + 1e-6)
+            transient = session.Session(deck, folder, SIGNALS[:1], horizon=STARTUP_END + 1e-6)
             try:
-                run.advance(STARTUP_END)
-                return run.waves()
+                transient.advance(STARTUP_END)
+                return transient.waves()
             except session.SolverStop as error:
                 if number == len(settings) - 1:
                     raise BenchError(f"startup: {error}") from None
@@ -511,7 +511,7 @@ def startup_wave(corner):
             except session.SessionError as error:
                 raise BenchError(f"startup: {error}") from None
             finally:
-                run.close()
+                transient.close()
     finally:
         corner.seconds.append(time.time() - wall)
     raise BenchError("startup: no solver setting left")

@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from kitebridge.ngspice import CORNER_LIBS, BenchError, code_pins, corner_from_process, echoed, pins, run
+from kitebridge import ngspice
+from kitebridge.ngspice import CORNER_LIBS, BenchError, code_pins, corner_from_process, pins, run
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -318,7 +319,7 @@ def run_deck(text, folder, cpu_seconds, name):
 
 def echoed(log, name):
     try:
-        return echoed(log, [name], "noise")[name]
+        return ngspice.echoed(log, [name], "noise")[name]
     except BenchError as error:
         raise NoiseError(str(error)) from None
 
