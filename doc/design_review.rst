@@ -307,15 +307,20 @@ section after the table gives every row the case or the argument that shows it c
        slowly after the ramp, and the clean-clone run at 8b17f33 took 136.7 CPU-minutes.
      - CI past its 120 minutes on two cores
      - kb_igen's op-amp gets a slew boost while VR is far from VDD/2, and DA1's PMOS sources run at gm/ID 1.5, a
-       quarter of the gate area on PB. Runs now read from 3.5 us; the 2 us after the ramp that was aimed at is not
-       reached, because the first whole periods after the oscillation starts are still 9 to 100 ppm off. The whole
-       signoff run must stay within 100 CPU-minutes of the clean-clone table.
+       quarter of the gate area on PB. The core periods that start from 2.4, 3.0 and 2.8 us at tt, ss_cold and
+       ff_hot are within 3 ppm of the steady period (1.9, 2.5 and 2.3 us after the 0.5 us ramp ends), so runs read
+       from 3.0 us; the 2 us after the ramp is reached at tt alone. Whole-circuit runs off the ss process take
+       trapezoidal steps with trtol=3, about half the time points of gear with trtol=1, and fall back to gear
+       where they stop (doc/failures.rst). The start-up bench runs on the same engine. The planted faults of DA1's
+       common-mode damping and of the R_bo bus are aimed at a block deck and at the function bench at tt. The
+       whole signoff run must stay within 100 CPU-minutes of the clean-clone table.
      - .ci/run's CPU-time table; igen_fast and da1_start block benches
-     - Clean-clone .ci/run at 22692d9: 1282 s wall on this 8-core machine and 119.6 CPU-minutes in its table
-       (trimmed 65.8, model 19.0, function 12.8, startup 11.7, stability 6.7 with its planted fault's three
-       reruns); the run at ce25c6c, the same but for the stability bench's solver, took 144.4. Both are within
-       CI's 120 minutes on two cores, but not within the 100 CPU-minutes aimed at, so this case stays open. Most
-       of a run's time points lie in the 15 ns after each latch edge (doc/failures.rst).
+     - Clean-clone .ci/run at ae8e1b2: 1203 s wall on this 8-core machine and 106.9 CPU-minutes in its table
+       (trimmed 57.7, model 14.9, function 12.8 with two planted faults' reruns, startup 10.0, stability 4.2). The
+       run at dddb103, with the same stops, took 100.4 (its model bench stopped on an error after the sweep). The
+       runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. Three of the five mismatch samples stop on
+       trapezoidal steps in their first 1.5 us at every try and run on gear, about 10 CPU-minutes. The 100
+       CPU-minutes are not met from run to run, so this case stays open.
    * - SR-10
      - DR-3, DR-6 and DR-8 quoted figures of no named run, the datasheet's open items named what signoff/pending did
        not hold, the records in doc/runs/ named neither target nor commit, and a failed record run did not fail

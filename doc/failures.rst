@@ -243,7 +243,7 @@ of trimmed, function, startup and stability at every corner and sample on 8 core
 benches took 84.8 CPU-minutes: trimmed 59.6, function 9.9, startup 8.7 and stability 6.4.
 
 trtol=3 stopped on a level shifter
----------------------------------
+----------------------------------
 trtol=3 took a quarter fewer time points than trtol=1 on a 3 us run and moved f by 2e-5, but in the running
 benches ngspice stopped with "timestep too small" at 14.4 us on node xlf0.a (a level shifter whose input never
 changes) at tt, and again at ss_cold; trtol=7 had stopped on the same cell's nodes. A stop repeats the whole run,

@@ -50,7 +50,7 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 
 kb_igen's figures come from its drawn and extracted netlist (wire resistance for its own match row, capacitance
 elsewhere), and every other block's from its schematic, in ngspice on the kit's models, in the run of .ci/run on a
-clean clone at commit 22692d9 (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
+clean clone at commit ae8e1b2 (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
 signoff/kitebridge.toml`, SIGNOFF OPEN with every locked row met and the project's two duty-against-gamma rows on
 the pending list). Each row names its bench. The model's rows come from kitebridge/model.py with its parameters
 from the model bench's block runs. doc/datasheet.rst gives the same figures with the trim procedure and the curves.
@@ -65,12 +65,14 @@ from the model bench's block runs. doc/datasheet.rst gives the same figures with
 | nonlinearity | at most 0.3% of span | 0.123% | 0.119% | 0.147% | trimmed |
 | duty centre | 48 to 52% | 49.96% | 50.05% | 49.87% | trimmed |
 | duty slope | 1.8 to 2.2 points/% | 2.07 | 2.07 | 2.07 | trimmed |
-| 20 Ohm wires | within 0.1% | +0.0056% | +0.0029% | +0.0071% | trimmed |
-| R_B 5% up at gamma 0 | within 0.1% | -0.0016% | -0.0013% | -0.0014% | trimmed |
+| 20 Ohm wires | within 0.1% | +0.0036% | +0.0054% | +0.0056% | trimmed |
+| R_B 5% up at gamma 0 | within 0.1% | -0.0012% | -0.0001% | -0.0015% | trimmed |
 | duty at +2000 less -2000 ppm (own row, pending) | within 0.2 points | -0.26 | -0.21 | -0.37 | trimmed |
 | generator loop margin | at least 60 deg | 67.0 | 70.0 | 64.9 | stability |
 | integrator loop margin | at least 60 deg | 81.3 | 88.5 | 70.4 | stability |
 | transconductor loop margin, worst of both, both modes | at least 60 deg | 65.6 | 67.6 | 65.0 | stability |
+| DA1's common-mode boost loop in its block deck (own row) | at least 60 deg | 65.6 | 67.6 | 65.8 | da_stb |
+| untrimmed duty at TR 16, 1 kOhm bridge (own row) | 46 to 54% | 52.2% | | | function |
 | start-up from a 10 us ramp | at most 50 us | 9.0 us | 9.4 us | 9.0 us | startup |
 | sensitivity, 5 samples at tt | 90 to 110 | 95.9 to 101.6 | | | trimmed |
 | nonlinearity, 5 samples at tt | at most 0.3% | 0.125 to 0.255% | | | trimmed |
@@ -79,7 +81,7 @@ from the model bench's block runs. doc/datasheet.rst gives the same figures with
 | duty against gamma, 5 samples at tt (own row, pending) | within 0.2 points | -0.26 to -0.36 | | | trimmed |
 | mirror match of the extracted kb_igen with wire resistance (own row) | within 240 ppm | +5.1 ppm | +5.5 ppm | +4.7 ppm | match (kb_igen.toml) |
 | distance of the mirror legs' unit centroids (own row) | at most 1 um | 0 um | | | centroid (kb_igen.toml) |
-| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.084% | 0.050% | 0.193% | model |
+| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.083% | 0.049% | 0.194% | model |
 | noise floor at a 1 ms gate, model estimate from .noise (stretch) | 2 ppm of gamma | 0.68 ppm | 0.75 ppm | 0.64 ppm | model |
 | trim register bench, RTL and gates in Icarus | no failure | 0 | | | logic |
 | trim register routed, worst slack at slow and fast with 5% derate | at least 0 ns | 0.150 ns | | | flow |
@@ -92,27 +94,30 @@ against the 0.2 mV aimed at) leaves that row little room. DA1's settling after a
 makes the duty move with gamma by more than the project's 0.2 points. Both stand in signoff/pending.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took 1282 s, and its table came to 119.6 CPU-minutes:
+the whole of .ci/run took 1203 s, and its table came to 106.9 CPU-minutes:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| trimmed | 8 | 65.8 |
-| model, with its planted fault's rerun | 4 | 19.0 |
-| function, with its planted fault's rerun | 4 | 12.8 |
-| startup | 3 | 11.7 |
-| stability, with its planted fault's three reruns | 6 | 6.7 |
-| flow | 1 | 0.8 |
-| kb_igen's match bench | 3 | 0.7 |
-| kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 1.9 |
+| trimmed | 8 | 57.7 |
+| model | 3 | 14.9 |
+| function, with its two planted faults' reruns | 5 | 12.8 |
+| startup | 3 | 10.0 |
+| stability | 3 | 4.2 |
+| kb_igen's match bench | 3 | 2.9 |
+| da_stb, with its planted fault's three reruns | 6 | 0.8 |
+| flow | 1 | 0.7 |
+| kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 2.5 |
 | logic, extraction for the whole circuit and the rest | | 0.4 |
 
-The run before it, at ce25c6c with the same benches but the stability bench on ngspice's own solver, gave the same
-figures to the printed digit and took 1471 s and 144.4 CPU-minutes (trimmed 77.2, stability 11.2), so the table
-moves by 15% and more from run to run on this machine. A third run, at 4192231 with the same benches, took 1264 s
-and 116.1 CPU-minutes. CI may run on 2 cores and stops at 120
-minutes, which both runs keep, but we aim at 100 CPU-minutes to leave room for the second channel, and the run above
-is past that aim. Most of a whole-circuit run's time points fall in the 15 ns after each latch edge
-(doc/failures.rst).
+The run before it, at dddb103, ran the same benches with the same solver settings and hit the same stops (below),
+but its model bench stopped on an error after its whole-circuit sweep; it took 1299 s and 100.4 CPU-minutes
+(trimmed 53.1, model 19.9 with the R_bo-bus fault's rerun, function 10.2, startup 8.1). The same runs take 7 to 25%
+longer from one run to the next on this machine. Whole-circuit runs take trapezoidal steps with trtol=3 off the ss
+process, about half the time points of gear with trtol=1, and gear on it; three of the five mismatch samples at tt
+stop on trapezoidal steps in their first 1.5 us at every try and fall back to gear, which costs about 10
+CPU-minutes (doc/failures.rst). The runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. CI may run on 2 cores and
+stops at 120 minutes, which these runs keep, but we aim at 100 CPU-minutes to leave room for the second channel,
+and that aim is not yet met from run to run.
 
 `make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit ce25c6c:
 
