@@ -50,7 +50,7 @@ HEADER = echo "\# make $@ at commit $$(git rev-parse --short HEAD)$$(git diff --
 SIM = signoff sim tb/blocks.toml
 QUIET = 2>&1 | grep -v '^Not a sign-off' || status=1
 
-BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start igen_fast igen_dump integ_turn integ_stb da_dc da_chop da_stb da_bw da1_start da2_start logic_delay ls_levels
+BLOCK_BENCHES := cmp_delay rbank_code igen_dc igen_stb igen_tf igen_start igen_fast igen_dump integ_turn da_dc da_chop da_stb da_bw da1_start da2_start logic_delay ls_levels
 CORNERS := tt ss_cold ff_hot
 
 blocks:

@@ -56,7 +56,10 @@ XM6 OUT X VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2  $ 65 uA, gm 0.64 mS against t
 XM7 OUT PB VDD VDD sg13_hv_pmos w=36u l=1u ng=6  $ 65 uA, well above I_0 + I_g
 
 * Miller compensation, 0.3 pF for 120 MHz
-* Rz is about twice 1/gm of XM6, so its zero sits in the left half-plane and holds the phase margin at ff_hot.
-XRZ X XZ VSS rppd w=1u l=13u b=0
+* Rz, about three times 1/gm of XM6, puts the zero in the left half-plane under the crossover. Its length is set
+* with every load that kb_core puts on the loop: the comparators and the wire on OUT, and on the input node DA1's
+* output, kb_igen's switched I_0 and the wire, with I_0 drawn through it. A longer Rz pushes the crossover past
+* 250 MHz at ss_cold, where the margin falls away.
+XRZ X XZ VSS rppd w=1u l=18u b=0
 XCC XZ OUT cap_cmim w=14.1u l=14.1u
 .ends

@@ -1,18 +1,15 @@
-* kitebridge stability: loop gain of each feedback amplifier, opened where kb_core closes it
-* Each loop sits in its own fixture with the loads it has in kb_core. All loops are probed together by
-* double injection: the voltage probes in one ac run, the current probes in the next. The transconductors'
-* two followers are broken at once and driven in phase (common mode) and then in anti-phase (differential mode).
-* Every loop is read in both switch states: PH low with CK high, then PH high with CK low.
+* kitebridge stability: loop gain of the generator's and the transconductors' loops, opened where kb_core closes them
+* The stability bench (kitebridge/stability.py) runs this deck and tb/kb_integ_stb.sp, the integrator's loop, at
+* each corner, and puts its solver options where the line '* solver' stands. Each loop sits in its own fixture with
+* the loads it has in kb_core. All loops are probed together by double injection: the voltage probes in one ac
+* run, the current probes in the next. The transconductors' two followers are broken at once and driven in phase
+* (common mode) and then in anti-phase (differential mode). Every loop is read in both switch states: PH low with CK
+* high, then PH high with CK low.
 .include ../netlist/kb_igen.sp
-.include ../netlist/kb_integ.sp
 .include ../netlist/kb_da2.sp
 .include ../netlist/kb_da1.sp
-.include ../netlist/kb_cmp.sp
 
-* 1 TOhm from every node to ground (1 pA, nothing at the frequencies read): without it the operating point failed
-* at ss_cold once the second comparator loaded the integrator's fixture, through gmin and source stepping. KLU
-* takes a third off the run with the two extracted kb_igen instances, for the same figures.
-.option rshunt=1e12 klu
+* solver
 
 vdd vdd 0 {vdd}
 .param vac=1 iac=0 phase=1 phhi=0 ckhi=1
@@ -51,8 +48,8 @@ xmd4 ibc1 ibc1 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd5 ibc2 ibc2 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xmd6 ibc3 ibc3 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
-* a second kb_igen, closed, biases the other fixtures as kb_core does, so that the first one's probes reach
-* no other loop
+* a second kb_igen, closed, biases the transconductors' fixtures as kb_core does, so that the first one's probes
+* reach no other loop; its integrator and comparator outputs run into diodes
 xigb vdd 0 excb ibob izb vtb phb2 phbb gmb gmb tf0 tf1 tf2 tf3 tf4 tf5 tf6 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6
 + ib1 ib2 ibi ibc1x ibc2x ibc3x kb_igen
 rphb2 phb2 0 200
@@ -61,19 +58,10 @@ rexcb excb 0 1k
 xribob ibob 0 0 rppd w=4u l=15.1u b=0
 vizb izb 0 {vdd/2}
 cvtb vtb 0 0.2p
-
-* integrator, opened between OUT and CF, its three comparators as load
-* the inductor closes the loop for the operating point only
-vhalf half 0 {vdd/2}
-rsrc in half 1meg
-csrc in 0 30f
-xint vdd 0 in out cf vtl vth ibi kb_integ
-lop out in 1e9
-vpint cf out dc 0 ac {vac}
-ipint 0 cf dc 0 ac {iac}
-xc1 vdd 0 out vth c1o ibc1x kb_cmp
-xc2 vdd 0 vtl out c2o ibc2x kb_cmp
-xc3 vdd 0 out half c3o ibc3x kb_cmp
+xmb3 ibi ibi 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xmb4 ibc1x ibc1x 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xmb5 ibc2x ibc2x 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xmb6 ibc3x ibc3x 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
 * DA1, both boost loops opened (LA/LB, LC/LD), bridge outputs through 520 Ohm, integrator node as load
 vck ck 0 {ckhi*vdd}
@@ -115,7 +103,6 @@ alterparam iac=0
 reset
 ac dec 40 10 2g
 let tv_ig = -v(ga)/v(gm)
-let tv_int = -v(out)/v(cf)
 let tv1 = -(v(la1) + v(lc1))/(v(lb1) + v(ld1))
 let tv2 = -(v(la2) + v(lc2))/(v(lb2) + v(ld2))
 alterparam vac=0
@@ -123,13 +110,9 @@ alterparam iac=1
 reset
 ac dec 40 10 2g
 let ti_ig = i(vpig)/(1 - i(vpig))
-let ti_int = i(vpint)/(1 - i(vpint))
 let t_ig = (ac1.tv_ig*ti_ig - 1)/(ac1.tv_ig + ti_ig + 2)
-let t_int = (ac1.tv_int*ti_int - 1)/(ac1.tv_int + ti_int + 2)
 let g_ig = db(t_ig)
-let g_int = db(t_int)
 let p_ig = 180*cph(t_ig)/pi
-let p_int = 180*cph(t_int)/pi
 let iy1 = (i(vpda1) + i(vnda1))/2
 let iy2 = (i(vpda2) + i(vnda2))/2
 let ti1 = -iy1/(1 + iy1)
@@ -142,10 +125,7 @@ let p1 = 180*cph(t1)/pi
 let p2 = 180*cph(t2)/pi
 meas ac igen_ugf_hz_a when g_ig=0 fall=1
 meas ac igen_ph_a find p_ig when g_ig=0 fall=1
-meas ac integ_ugf_hz_a when g_int=0 fall=1
-meas ac integ_ph_a find p_int when g_int=0 fall=1
 let igen_pm_a_deg = 180 + igen_ph_a
-let integ_pm_a_deg = 180 + integ_ph_a
 meas ac da1_cm_ugf_hz_a when g1=0 fall=last
 meas ac da1_cm_ph_a find p1 when g1=0 fall=last
 meas ac da2_cm_ugf_hz_a when g2=0 fall=last
@@ -192,7 +172,6 @@ alterparam iac=0
 reset
 ac dec 40 10 2g
 let tv_ig = -v(ga)/v(gm)
-let tv_int = -v(out)/v(cf)
 let tv1 = -(v(la1) + v(lc1))/(v(lb1) + v(ld1))
 let tv2 = -(v(la2) + v(lc2))/(v(lb2) + v(ld2))
 alterparam vac=0
@@ -200,13 +179,9 @@ alterparam iac=1
 reset
 ac dec 40 10 2g
 let ti_ig = i(vpig)/(1 - i(vpig))
-let ti_int = i(vpint)/(1 - i(vpint))
 let t_ig = (ac5.tv_ig*ti_ig - 1)/(ac5.tv_ig + ti_ig + 2)
-let t_int = (ac5.tv_int*ti_int - 1)/(ac5.tv_int + ti_int + 2)
 let g_ig = db(t_ig)
-let g_int = db(t_int)
 let p_ig = 180*cph(t_ig)/pi
-let p_int = 180*cph(t_int)/pi
 let iy1 = (i(vpda1) + i(vnda1))/2
 let iy2 = (i(vpda2) + i(vnda2))/2
 let ti1 = -iy1/(1 + iy1)
@@ -219,10 +194,7 @@ let p1 = 180*cph(t1)/pi
 let p2 = 180*cph(t2)/pi
 meas ac igen_ugf_hz_b when g_ig=0 fall=1
 meas ac igen_ph_b find p_ig when g_ig=0 fall=1
-meas ac integ_ugf_hz_b when g_int=0 fall=1
-meas ac integ_ph_b find p_int when g_int=0 fall=1
 let igen_pm_b_deg = 180 + igen_ph_b
-let integ_pm_b_deg = 180 + integ_ph_b
 meas ac da1_cm_ugf_hz_b when g1=0 fall=last
 meas ac da1_cm_ph_b find p1 when g1=0 fall=last
 meas ac da2_cm_ugf_hz_b when g2=0 fall=last
@@ -261,7 +233,6 @@ let da2_dm_pm_b_deg = 180 + da2_dm_ph_b
 
 * each loop's worse state; the first state's common-mode figures stand in its second plot
 let igen_pm_deg = min(ac2.igen_pm_a_deg, ac6.igen_pm_b_deg)
-let integ_pm_deg = min(ac2.integ_pm_a_deg, ac6.integ_pm_b_deg)
 let da1_cm_pm_deg = min(ac2.da1_cm_pm_a_deg, ac6.da1_cm_pm_b_deg)
 let da2_cm_pm_deg = min(ac2.da2_cm_pm_a_deg, ac6.da2_cm_pm_b_deg)
 let da1_dm_pm_deg = min(ac4.da1_dm_pm_a_deg, da1_dm_pm_b_deg)
@@ -269,7 +240,7 @@ let da2_dm_pm_deg = min(ac4.da2_dm_pm_a_deg, da2_dm_pm_b_deg)
 let da1_pm_deg = min(da1_cm_pm_deg, da1_dm_pm_deg)
 let da2_pm_deg = min(da2_cm_pm_deg, da2_dm_pm_deg)
 let da_pm_deg = min(da1_pm_deg, da2_pm_deg)
-print igen_pm_deg integ_pm_deg da1_cm_pm_deg da1_dm_pm_deg da2_cm_pm_deg da2_dm_pm_deg da_pm_deg
+print igen_pm_deg da1_cm_pm_deg da1_dm_pm_deg da2_cm_pm_deg da2_dm_pm_deg da_pm_deg
 let igen_pm_a_deg = ac2.igen_pm_a_deg
 let igen_pm_b_deg = ac6.igen_pm_b_deg
 let da1_cm_pm_a_deg = ac2.da1_cm_pm_a_deg
