@@ -74,7 +74,7 @@ below). The duty compares V(EXC) with V(IBO), so W1 adds to R_B and W4 adds to R
 counts. W5 carries both currents below both resistors and cancels. A difference between W1 and W4 moves the duty
 by 0.21 points per Ohm at typical (0.19 at ss_cold, 0.23 at ff_hot), as R_B would. These figures come from the
 model with parameters from the block runs (model bench, wire_duty_pts_per_ohm, in the clean-clone .ci/run at
-commit ae8e1b2). Equal W1 and W4 leave the duty alone.
+commit 09026ac). Equal W1 and W4 leave the duty alone.
 
 Trim
 ----
@@ -94,7 +94,7 @@ resistance. kitebridge/trim.py holds the procedure:
 6. Stop with an error when a code lies outside its array (TF 0 to 127, TR 0 to 31).
 
 At typical the trimmed bench found TF 58 and TR 15 and left f0 0.022% high; the slow part needed TF 10 and TR 27 and
-the fast part TF 123 and TR 2 (the clean-clone .ci/run at commit ae8e1b2, extracted kb_igen). The same procedure on
+the fast part TF 123 and TR 2 (the clean-clone .ci/run at commit 09026ac, extracted kb_igen). The same procedure on
 200 model parts is recorded in doc/runs/trimparts.txt (`make trimparts` at ba1371f, before the transconductor and
 duty repairs): all 200 parts trimmed, with f0 after trim at -0.011% on average, 0.103% sigma and -0.217 to +0.185%
 at the extremes, so none lay outside 0.3%. R_bo after trim was 0.31% low on average with 0.27% sigma, because the
@@ -134,7 +134,7 @@ all bits together.
 Results
 -------
 
-Every figure below comes from the clean-clone .ci/run at commit ae8e1b2, in ngspice on the kit's models: kb_igen as
+Every figure below comes from the clean-clone .ci/run at commit 09026ac, in ngspice on the kit's models: kb_igen as
 drawn by layout/kb_igen.py and extracted (capacitance, and wire resistance for its own match row), every other block
 as its schematic with estimated wire loads. Rows after trim are read on one part a corner (and one a mismatch
 sample), trimmed at its own process at 27 C and 3.3 V. The model's figures come from kitebridge/model.py with its
@@ -196,13 +196,13 @@ parameters from the block runs of the model bench at the same corner.
      - f within 0.1%
      - +0.004%
      - +0.005%
-     - +0.006%
+     - +0.007%
      - trimmed
    * - R_B 5% up at gamma 0
      - f within 0.1%
      - -0.0012%
-     - -0.0001%
-     - -0.0015%
+     - +0.0002%
+     - -0.0016%
      - trimmed
    * - supply current, bridge included
      - at most 3.2 mA at tt
@@ -216,11 +216,11 @@ parameters from the block runs of the model bench at the same corner.
      - 70.0
      - 64.9
      - stability
-   * - integrator loop phase margin
+   * - integrator loop phase margin with kb_core's loads, worst of both PH states and V1 low, mid and high
      - at least 60 deg
-     - 81.3
-     - 88.5
-     - 70.4
+     - 79.4
+     - 90.2
+     - 65.8
      - stability
    * - transconductor loop phase margin, worst of DA1 and DA2 in both modes
      - at least 60 deg
@@ -254,9 +254,9 @@ parameters from the block runs of the model bench at the same corner.
      - function
    * - model against transistors, gamma -2000, 0, +2000 ppm at TF 64, TR 16
      - within 0.5% of span
-     - 0.083%
-     - 0.049%
-     - 0.194%
+     - 0.081%
+     - 0.048%
+     - 0.094%
      - model
    * - noise floor at a 1 ms gate, model estimate from .noise (stretch)
      - 2 ppm of gamma
@@ -327,7 +327,7 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is an estimate: each
 block's .noise is taken in its static clocked states, and the model turns the densities into the two-sample
 deviation of gamma at each gate time. At a 1 ms gate it comes to 0.68 ppm of gamma at tt, 0.75 at ss_cold and 0.64
-at ff_hot (model bench, the clean-clone .ci/run at commit ae8e1b2, each block's .noise at the bias that kb_igen
+at ff_hot (model bench, the clean-clone .ci/run at commit 09026ac, each block's .noise at the bias that kb_igen
 gives it at the corner), against the specification's stretch figure of 2
 ppm. DA1's white noise, which the chopping folds down, leads at short gates, and the bridge's own 4kT R_B follows.
 In the record of `make allan` at 31b1154, before the transconductor repairs, the deviation flattened beyond about
@@ -340,7 +340,7 @@ Layout
 .. figure:: kb_igen_layout.png
 
    kb_igen as drawn by layout/kb_igen.py: the op-amp, the R_ref array, the common-centroid PMOS mirror and the
-   switched sink. DRC and LVS clean in signoff/kb_igen.toml (the clean-clone .ci/run at commit ae8e1b2).
+   switched sink. DRC and LVS clean in signoff/kb_igen.toml (the clean-clone .ci/run at commit 09026ac).
 
 kb_igen carries two rows of its own. mirror_match reads I_B against I_Bo of the extracted cell with its wire
 resistance at equal loads: +5.1, +5.5 and +4.7 ppm at tt, ss_cold and ff_hot, against 240 ppm. mirror_centroid is
@@ -352,7 +352,7 @@ Open items
 ----------
 
 signoff/pending lists what is not met or not built, with its reason, and CI prints it. At the clean-clone .ci/run
-at commit ae8e1b2 it held these five rows, and nothing else was skipped or unmet:
+at commit 09026ac it held these five rows, and nothing else was skipped or unmet:
 
 .. list-table::
    :header-rows: 1

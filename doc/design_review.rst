@@ -284,7 +284,7 @@ section after the table gives every row the case or the argument that shows it c
        source resistance as 16 kOhm while the drive run measures r_l2.
      - the noise estimate and the margins are read at the wrong bias
      - The model bench hands the drive run's measured bias currents to its noise decks and r_l2 to its loop deck.
-       The stability bench biases every fixture from a second, closed kb_igen.
+       The stability bench biases every other fixture from a closed kb_igen.
      - model and stability benches in CI
      - Model bench (clean-clone .ci/run at 22692d9): the model's f within 0.084, 0.050 and 0.193% of span of the
        transistors' at tt, ss_cold and ff_hot, noise 0.68, 0.75 and 0.64 ppm at a 1 ms gate, each noise deck at the
@@ -315,12 +315,12 @@ section after the table gives every row the case or the argument that shows it c
        common-mode damping and of the R_bo bus are aimed at a block deck and at the function bench at tt. The
        whole signoff run must stay within 100 CPU-minutes of the clean-clone table.
      - .ci/run's CPU-time table; igen_fast and da1_start block benches
-     - Clean-clone .ci/run at ae8e1b2: 1203 s wall on this 8-core machine and 106.9 CPU-minutes in its table
-       (trimmed 57.7, model 14.9, function 12.8 with two planted faults' reruns, startup 10.0, stability 4.2). The
-       run at dddb103, with the same stops, took 100.4 (its model bench stopped on an error after the sweep). The
-       runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. Three of the five mismatch samples stop on
-       trapezoidal steps in their first 1.5 us at every try and run on gear, about 10 CPU-minutes. The 100
-       CPU-minutes are not met from run to run, so this case stays open.
+     - Clean-clone .ci/run at 09026ac: 1242 s wall on this 8-core machine and 106.2 CPU-minutes in its table
+       (trimmed 57.5, model 15.4, function 14.0 with two planted faults' reruns, startup 10.6, stability 2.7). The
+       runs at ae8e1b2 and dddb103, with the same stops, took 106.9 and 100.4 (the latter's model bench stopped on
+       an error after the sweep). The runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. In the run at 09026ac the first of the five mismatch
+       samples stopped twice on trapezoidal steps and ran on gear, twice the time of the other four; at ae8e1b2
+       three of them did. The 100 CPU-minutes are not met from run to run, so this case stays open.
    * - SR-10
      - DR-3, DR-6 and DR-8 quoted figures of no named run, the datasheet's open items named what signoff/pending did
        not hold, the records in doc/runs/ named neither target nor commit, and a failed record run did not fail
@@ -332,6 +332,12 @@ section after the table gives every row the case or the argument that shows it c
      - tests/test_records.py reads the records' first lines
      - tests/test_records.py checks the first line of every record in doc/runs/. The datasheet's open items are
        the five rows of signoff/pending.
+   * - SR-11
+     - The integrator's fixture lacked kb_core's loads and read mid-window only; loaded, ff_hot read 56.8 degrees.
+     - fails stability_integrator
+     - Rz 13 to 18 um
+     - stability bench, six states
+     - clean-clone .ci/run at 09026ac: 79.4, 90.2, 65.8 degrees
 
 
 Rows that can fail
@@ -377,8 +383,9 @@ failed on a real circuit, or the argument why its figure moves with the fault it
        transconductor and kb_igen repairs moved it from 2.31 mA, so a bias error of that size shows in the figure.
    * - stability_igen, stability_integrator, stability_da
      - Every loop is opened where kb_core closes it and read by double injection in each of its modes and switch
-       states. With DA1 as it stood before SR-1, stability_da read 40.5 degrees at tt and failed, and without DA1's
-       common-mode damping it read 48.3 to 57.4 degrees.
+       states, the integrator's with kb_core's loads and OUT low, mid and high in the window. With DA1 as it stood
+       before SR-1, stability_da read 40.5 degrees at tt and failed, and without DA1's common-mode damping it read
+       48.3 to 57.4 degrees; with the integrator's earlier Rz, stability_integrator failed (SR-11).
    * - da1_cm_margin
      - DA1's common-mode boost loop in its block deck (da_stb), both followers broken. The planted fault
        tests/faults/da1_cm_damping.patch leaves out DA1's common-mode damping, which leaves that loop 48 to 57

@@ -88,7 +88,8 @@ Integrator turn-around
 A single folded-cascode stage lagged 26.6 ns at each vertex, because its input pair must carry the whole 8 uA of
 C0's current and the input steps by 2 I_0 / gm. A class-A output stage with Miller compensation brought the lag to
 1.3 ns at tt. Its first nulling resistor left 62 degrees at ff_hot, and 3.45 kOhm (about 2.2 / gm of the output
-device) now gives 69 to 86 degrees over the corners. The first bias also left only 0.62 V to VDD - 0.67 V of
+device) gave 69 to 86 degrees over the corners on a fixture with lumped loads; with kb_core's loads it did not
+hold ("Integrator margin with kb_core's loads", below). The first bias also left only 0.62 V to VDD - 0.67 V of
 output range, and wider triode devices in the cascode bias restored 0.1 V to VDD - 0.1 V.
 
 Current-mirror mismatch
@@ -408,3 +409,20 @@ runs on the ss process take gear with trtol=1; the others start on trapezoidal s
 again on trapezoidal steps at trtol=2.9 (a time grid of its own), then on gear, then on gear without the shunts.
 A start-up run ending at 16 us instead of 20 failed its own steadiness test at tt, with its
 last core periods still 0.7% apart, so the start-up bench keeps 20 us.
+
+Integrator margin with kb_core's loads
+--------------------------------------
+The integrator's stability fixture loaded OUT with the three comparators alone and the input node with 30 fF,
+and read OUT at mid-window only: 70.4 degrees at ff_hot. kb_core also puts its wire on OUT and DA1's output,
+kb_igen's switched I_0 source and 2 I_0 sink and a wire on the input node, and draws I_0 out of it while PH is
+high. With those loads (tb/kb_integ_stb.sp) and OUT 0.9 VDD/4 below mid-window, at it and above it in both PH
+states, the loop had 56.8 degrees at ff_hot, PH high and OUT at mid-window, where the duty comparator sits at its
+threshold, and 70.3 and 81.2 at tt and ss_cold (stability bench, signoff sim, kb_igen extracted). The
+compensation had been sized on the lumped loads. A nulling resistor of 18 um in place of 13 um (about three
+times 1/gm of the output device) gives 79.4, 90.2 and 65.8 degrees at tt, ss_cold and ff_hot on the same bench,
+with the turn-around lag unchanged (integ_turn: 1.29, 1.45 and 1.22 ns). Trials on the same fixture: 20 and 22 um
+pushed the crossover at ss_cold to 276 and 344 MHz, where the margin fell to 82.5 and 67.8 degrees; 0.36 pF with
+18 um gave 73.6 degrees at ff_hot but a fifth more lag (1.75 ns at ss_cold). The loaded fixture's operating
+point failed at ss_cold on KLU in two of its six states and converged on ngspice's own solver, so the stability
+bench runs its decks on a ladder of solver settings. Opening the loop on kb_core_open itself, with the logic
+moved out of it, found no setting that converged at ss_cold.

@@ -50,7 +50,7 @@ and the phase comparator doubles the rate, so the core runs at 500 kHz and FOUT 
 
 kb_igen's figures come from its drawn and extracted netlist (wire resistance for its own match row, capacitance
 elsewhere), and every other block's from its schematic, in ngspice on the kit's models, in the run of .ci/run on a
-clean clone at commit ae8e1b2 (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
+clean clone at commit 09026ac (`signoff run signoff/kb_igen.toml`, SIGNOFF PASS, and `signoff run
 signoff/kitebridge.toml`, SIGNOFF OPEN with every locked row met and the project's two duty-against-gamma rows on
 the pending list). Each row names its bench. The model's rows come from kitebridge/model.py with its parameters
 from the model bench's block runs. doc/datasheet.rst gives the same figures with the trim procedure and the curves.
@@ -65,11 +65,11 @@ from the model bench's block runs. doc/datasheet.rst gives the same figures with
 | nonlinearity | at most 0.3% of span | 0.123% | 0.119% | 0.147% | trimmed |
 | duty centre | 48 to 52% | 49.96% | 50.05% | 49.87% | trimmed |
 | duty slope | 1.8 to 2.2 points/% | 2.07 | 2.07 | 2.07 | trimmed |
-| 20 Ohm wires | within 0.1% | +0.0036% | +0.0054% | +0.0056% | trimmed |
-| R_B 5% up at gamma 0 | within 0.1% | -0.0012% | -0.0001% | -0.0015% | trimmed |
+| 20 Ohm wires | within 0.1% | +0.0035% | +0.0053% | +0.0071% | trimmed |
+| R_B 5% up at gamma 0 | within 0.1% | -0.0012% | +0.0002% | -0.0016% | trimmed |
 | duty at +2000 less -2000 ppm (own row, pending) | within 0.2 points | -0.26 | -0.21 | -0.37 | trimmed |
 | generator loop margin | at least 60 deg | 67.0 | 70.0 | 64.9 | stability |
-| integrator loop margin | at least 60 deg | 81.3 | 88.5 | 70.4 | stability |
+| integrator loop margin, kb_core's loads, both PH states, V1 low, mid and high | at least 60 deg | 79.4 | 90.2 | 65.8 | stability |
 | transconductor loop margin, worst of both, both modes | at least 60 deg | 65.6 | 67.6 | 65.0 | stability |
 | DA1's common-mode boost loop in its block deck (own row) | at least 60 deg | 65.6 | 67.6 | 65.8 | da_stb |
 | untrimmed duty at TR 16, 1 kOhm bridge (own row) | 46 to 54% | 52.2% | | | function |
@@ -81,7 +81,7 @@ from the model bench's block runs. doc/datasheet.rst gives the same figures with
 | duty against gamma, 5 samples at tt (own row, pending) | within 0.2 points | -0.26 to -0.36 | | | trimmed |
 | mirror match of the extracted kb_igen with wire resistance (own row) | within 240 ppm | +5.1 ppm | +5.5 ppm | +4.7 ppm | match (kb_igen.toml) |
 | distance of the mirror legs' unit centroids (own row) | at most 1 um | 0 um | | | centroid (kb_igen.toml) |
-| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.083% | 0.049% | 0.194% | model |
+| model against transistors, gamma -2000, 0, +2000 ppm, TF 64, TR 16 | within 0.5% of span | 0.081% | 0.048% | 0.094% | model |
 | noise floor at a 1 ms gate, model estimate from .noise (stretch) | 2 ppm of gamma | 0.68 ppm | 0.75 ppm | 0.64 ppm | model |
 | trim register bench, RTL and gates in Icarus | no failure | 0 | | | logic |
 | trim register routed, worst slack at slow and fast with 5% derate | at least 0 ns | 0.150 ns | | | flow |
@@ -94,30 +94,32 @@ against the 0.2 mV aimed at) leaves that row little room. DA1's settling after a
 makes the duty move with gamma by more than the project's 0.2 points. Both stand in signoff/pending.
 
 CI's own run prints every figure again, and the time each bench took. In the run above, on this 8-core machine,
-the whole of .ci/run took 1203 s, and its table came to 106.9 CPU-minutes:
+the whole of .ci/run took 1242 s, and its table came to 106.2 CPU-minutes:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| trimmed | 8 | 57.7 |
-| model | 3 | 14.9 |
-| function, with its two planted faults' reruns | 5 | 12.8 |
-| startup | 3 | 10.0 |
-| stability | 3 | 4.2 |
-| kb_igen's match bench | 3 | 2.9 |
+| trimmed | 8 | 57.5 |
+| model | 3 | 15.4 |
+| function, with its two planted faults' reruns | 5 | 14.0 |
+| startup | 3 | 10.6 |
+| stability | 3 | 2.7 |
+| kb_igen's match bench | 3 | 1.3 |
 | da_stb, with its planted fault's three reruns | 6 | 0.8 |
-| flow | 1 | 0.7 |
-| kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 2.5 |
-| logic, extraction for the whole circuit and the rest | | 0.4 |
+| flow | 1 | 0.8 |
+| kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 2.6 |
+| logic, extraction for the whole circuit and the rest | | 0.6 |
 
-The run before it, at dddb103, ran the same benches with the same solver settings and hit the same stops (below),
-but its model bench stopped on an error after its whole-circuit sweep; it took 1299 s and 100.4 CPU-minutes
-(trimmed 53.1, model 19.9 with the R_bo-bus fault's rerun, function 10.2, startup 8.1). The same runs take 7 to 25%
-longer from one run to the next on this machine. Whole-circuit runs take trapezoidal steps with trtol=3 off the ss
-process, about half the time points of gear with trtol=1, and gear on it; three of the five mismatch samples at tt
-stop on trapezoidal steps in their first 1.5 us at every try and fall back to gear, which costs about 10
-CPU-minutes (doc/failures.rst). The runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. CI may run on 2 cores and
-stops at 120 minutes, which these runs keep, but we aim at 100 CPU-minutes to leave room for the second channel,
-and that aim is not yet met from run to run.
+The run before it, at ae8e1b2, ran the same whole-circuit benches with the same solver settings; it took 1203 s
+and 106.9 CPU-minutes (trimmed 57.7, model 14.9, function 12.8, startup 10.0, and the stability bench 4.2 as a single
+deck with the integrator's earlier fixture). The same runs take 7 to 25% longer from one run to the next on this
+machine. Whole-circuit runs take trapezoidal steps with trtol=3 off the ss process, about half the time points of
+gear with trtol=1, and gear on it; a run that stops with "timestep too small" starts again on the next setting
+(doc/failures.rst). In the run above the trim at ff_hot and the model's sweep at ff_hot stopped once each, and the
+first mismatch sample at tt stopped twice and ran on gear (534 s of ngspice against 271 to 277 s for the other four
+samples); at ae8e1b2 three of the five samples stopped at every try, and between the two runs only the
+integrator's nulling resistor changed in the whole circuit. The runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. CI may
+run on 2 cores and stops at 120 minutes, which these runs keep, but we aim at 100 CPU-minutes to leave room for the
+second channel, and that aim is not yet met from run to run.
 
 `make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit ce25c6c:
 
@@ -160,8 +162,8 @@ SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages (numpy, scipy, 
 | folder | content |
 |---|---|
 | netlist/ | one block a file, and kb_core.sp |
-| tb/ | tb/whole_circuit.sp, the deck of the whole-circuit benches that give the results table; the bench bridge tb/kb_bridge.sp; the block benches, listed in tb/blocks.toml |
-| kitebridge/ | the simulator layer (ngspice.py: corners, solver settings, deck runs, figures, code pins), frequency and duty extraction, trim procedure, whole-circuit benches (bench.py) on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), DA1's offset by device group (daoffset.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
+| tb/ | tb/whole_circuit.sp, the deck of the whole-circuit benches that give the results table; the bench bridge tb/kb_bridge.sp; the stability bench's two decks, tb/stability.sp and tb/kb_integ_stb.sp; the block benches, listed in tb/blocks.toml |
+| kitebridge/ | the simulator layer (ngspice.py: corners, solver settings, deck runs, figures, code pins), frequency and duty extraction, trim procedure, whole-circuit benches (bench.py) on a running ngspice (session.py), the model (model.py) with its block runs (characterize.py) and noise (noise.py), its records (records.py), DA1's offset by device group (daoffset.py), the stability bench (stability.py), the logic and flow benches, gm/ID tables, sweeps, the CPU-time table |
 | rtl/ | the trim register kb_trim.sv and its self-checking Icarus bench |
 | flow/ | the script, configuration and constraints that take kb_trim through OpenROAD-flow-scripts |
 | layout/ | the KLayout script that draws kb_igen, the merge of its extracted fingers, our own check of two layout rules |
