@@ -8,7 +8,7 @@ corner with the cells that signoff hands over, and the figures of both are print
 import re
 import sys
 
-from kitebridge.ngspice import LEAVES, ROOT, BenchError, corner_from_environment, echoed, emit, run
+from kitebridge.ngspice import BLOCK_SOLVER, LEAVES, ROOT, BenchError, corner_from_environment, echoed, emit, run
 
 DECKS = {
     "stability": ("tb/stability.sp",
@@ -25,8 +25,9 @@ DECKS = {
 # integrator. KLU takes a third off a run. Source stepping alone reaches the point in half the iterations of gmin
 # stepping. On KLU the integrator's deck failed at ss_cold in two of its six states either way, where ngspice's
 # own solver converged in all six (55 s), so on the ss process that deck starts on ngspice's own solver. A deck
-# whose operating point fails runs again on the next setting, and says so.
-SOLVER = "* solver"
+# whose operating point fails runs again on the next setting, and says so. The decks mark the place of the options
+# as the model's block decks do.
+SOLVER = BLOCK_SOLVER
 SOLVERS = (".option rshunt=1e12 klu gminsteps=0",
            ".option rshunt=1e12 klu",
            ".option rshunt=1e12 gminsteps=0",
@@ -62,11 +63,13 @@ def run_deck(corner, name, path, names):
     """Figures of one deck, on the first solver setting whose operating points all converge."""
     settings = solvers(corner, name)
     for attempt, solver in enumerate(settings):
+        text = deck_text(corner, path, solver)
         try:
-            log = run(deck_text(corner, path, solver), corner.folder / name, name=f"{name}.sp")
+            log = run(text, corner.folder / name, name=f"{name}.sp")
+            failed = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in FAILED)]
         except BenchError as error:
-            log = str(error)
-        failed = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in FAILED)]
+            lines = str(error).splitlines()
+            failed = [line.strip() for line in lines if any(word in line.lower() for word in FAILED)] or lines[:1]
         if not failed:
             return echoed(log, names, path)
         if attempt == len(settings) - 1:

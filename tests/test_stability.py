@@ -66,3 +66,13 @@ def test_a_missing_figure_fails_the_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(stability, "run", lambda *args, **kwargs: f"{names[0]} = 61.5\n")
     with pytest.raises(ngspice.BenchError):
         stability.run_deck(corner("tt", tmp_path), "integ", path, names)
+
+
+def test_a_simulator_that_cannot_run_fails_the_deck_with_its_reason(tmp_path, monkeypatch):
+    def broken_run(*args, **kwargs):
+        raise ngspice.BenchError("ngspice is not installed")
+
+    monkeypatch.setattr(stability, "run", broken_run)
+    path, names = stability.DECKS["stability"]
+    with pytest.raises(ngspice.BenchError, match="ngspice is not installed"):
+        stability.run_deck(corner("tt", tmp_path), "stability", path, names)
