@@ -317,7 +317,8 @@ section after the table gives every row the case or the argument that shows it c
      - .ci/run's CPU-time table; igen_fast and da1_start block benches
      - Clean-clone .ci/run at 09026ac: 1242 s wall on this 8-core machine and 106.2 CPU-minutes in its table
        (trimmed 57.5, model 15.4, function 14.0 with two planted faults' reruns, startup 10.6, stability 2.7). The
-       runs at ae8e1b2 and dddb103, with the same stops, took 106.9 and 100.4 (the latter's model bench stopped on
+       run at 17db7a6, the same circuit and benches with the same stops, took 1470 s and 122.1. The runs at ae8e1b2
+       and dddb103, with the same stops, took 106.9 and 100.4 (the latter's model bench stopped on
        an error after the sweep). The runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. In the run at 09026ac the first of the five mismatch
        samples stopped twice on trapezoidal steps and ran on gear, twice the time of the other four; at ae8e1b2
        three of them did. The 100 CPU-minutes are not met from run to run, so this case stays open.
@@ -385,7 +386,7 @@ failed on a real circuit, or the argument why its figure moves with the fault it
      - Every loop is opened where kb_core closes it and read by double injection in each of its modes and switch
        states, the integrator's with kb_core's loads and OUT low, mid and high in the window. With DA1 as it stood
        before SR-1, stability_da read 40.5 degrees at tt and failed, and without DA1's common-mode damping it read
-       48.3 to 57.4 degrees; with the integrator's earlier Rz, stability_integrator failed (SR-11).
+       48.3 to 57.4 degrees. stability_integrator's case is SR-11.
    * - da1_cm_margin
      - DA1's common-mode boost loop in its block deck (da_stb), both followers broken. The planted fault
        tests/faults/da1_cm_damping.patch leaves out DA1's common-mode damping, which leaves that loop 48 to 57

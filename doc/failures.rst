@@ -420,9 +420,9 @@ states, the loop had 56.8 degrees at ff_hot, PH high and OUT at mid-window, wher
 threshold, and 70.3 and 81.2 at tt and ss_cold (stability bench, signoff sim, kb_igen extracted). The
 compensation had been sized on the lumped loads. A nulling resistor of 18 um in place of 13 um (about three
 times 1/gm of the output device) gives 79.4, 90.2 and 65.8 degrees at tt, ss_cold and ff_hot on the same bench,
-with the turn-around lag unchanged (integ_turn: 1.29, 1.45 and 1.22 ns). Trials on the same fixture: 20 and 22 um
-pushed the crossover at ss_cold to 276 and 344 MHz, where the margin fell to 82.5 and 67.8 degrees; 0.36 pF with
-18 um gave 73.6 degrees at ff_hot but a fifth more lag (1.75 ns at ss_cold). The loaded fixture's operating
+with the turn-around lag unchanged (integ_turn block bench, schematic: 1.29, 1.45 and 1.22 ns). Trials on the
+same fixture: 20 and 22 um pushed the crossover at ss_cold to 276 and 344 MHz, where the margin fell to 82.5 and
+67.8 degrees; 0.36 pF with 18 um gave 73.6 degrees at ff_hot but a fifth more lag (1.75 ns at ss_cold). The loaded fixture's operating
 point failed at ss_cold on KLU in two of its six states and converged on ngspice's own solver, so the stability
 bench runs its decks on a ladder of solver settings. Opening the loop on kb_core_open itself, with the logic
 moved out of it, found no setting that converged at ss_cold.

@@ -109,7 +109,12 @@ the whole of .ci/run took 1242 s, and its table came to 106.2 CPU-minutes:
 | kb_igen's DRC, LVS, extraction, centroid and its layout faults | | 2.6 |
 | logic, extraction for the whole circuit and the rest | | 0.6 |
 
-The run before it, at ae8e1b2, ran the same whole-circuit benches with the same solver settings; it took 1203 s
+The next clean-clone run, at 17db7a6 (the same circuit and benches; its commits after 09026ac touch the stability
+bench's code and the documents), gave the same figures to the digits printed here, with the same stops, and took
+1470 s and 122.1 CPU-minutes (trimmed 64.9, model 19.0, function 15.5, startup 12.6, stability 3.2): the
+whole-circuit benches 11 to 23% slower than at 09026ac, and above 120 CPU-minutes, half of which, 61 minutes, is the
+least that two cores could take.
+The run before 09026ac, at ae8e1b2, ran the same whole-circuit benches with the same solver settings; it took 1203 s
 and 106.9 CPU-minutes (trimmed 57.7, model 14.9, function 12.8, startup 10.0, and the stability bench 4.2 as a single
 deck with the integrator's earlier fixture). The same runs take 7 to 25% longer from one run to the next on this
 machine. Whole-circuit runs take trapezoidal steps with trtol=3 off the ss process, about half the time points of
@@ -117,9 +122,9 @@ gear with trtol=1, and gear on it; a run that stops with "timestep too small" st
 (doc/failures.rst). In the run above the trim at ff_hot and the model's sweep at ff_hot stopped once each, and the
 first mismatch sample at tt stopped twice and ran on gear (534 s of ngspice against 271 to 277 s for the other four
 samples); at ae8e1b2 three of the five samples stopped at every try, and between the two runs only the
-integrator's nulling resistor changed in the whole circuit. The runs at 22692d9 and 4192231, all on gear, took 119.6 and 116.1. CI may
-run on 2 cores and stops at 120 minutes, which these runs keep, but we aim at 100 CPU-minutes to leave room for the
-second channel, and that aim is not yet met from run to run.
+integrator's nulling resistor changed in the whole circuit. The runs at 22692d9 and 4192231, all on gear, took
+119.6 and 116.1. CI may run on 2 cores and stops at 120 minutes, which these runs keep, but we aim at 100
+CPU-minutes to leave room for the second channel, and that aim is not yet met from run to run.
 
 `make demo` at tt (untrimmed TF 64, TR 16, all blocks as schematics) printed, at commit ce25c6c:
 
