@@ -423,6 +423,6 @@ times 1/gm of the output device) gives 79.4, 90.2 and 65.8 degrees at tt, ss_col
 with the turn-around lag unchanged (integ_turn block bench, schematic: 1.29, 1.45 and 1.22 ns). Trials on the
 same fixture: 20 and 22 um pushed the crossover at ss_cold to 276 and 344 MHz, where the margin fell to 82.5 and
 67.8 degrees; 0.36 pF with 18 um gave 73.6 degrees at ff_hot but a fifth more lag (1.75 ns at ss_cold). The loaded fixture's operating
-point failed at ss_cold on KLU in two of its six states and converged on ngspice's own solver, so the stability
-bench runs its decks on a ladder of solver settings. Opening the loop on kb_core_open itself, with the logic
+point failed at ss_cold on KLU with either kind of stepping and converged on ngspice's own solver, so the
+stability bench runs its decks on a ladder of solver settings. Opening the loop on kb_core_open itself, with the logic
 moved out of it, found no setting that converged at ss_cold.

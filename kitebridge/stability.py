@@ -23,8 +23,8 @@ DECKS = {
 # Every ac run solves its operating point anew, and these fixtures have no easy one. 1 TOhm from every node to
 # ground (1 pA, nothing at the frequencies read) let the ss_cold point converge once the comparators loaded the
 # integrator. KLU takes a third off a run. Source stepping alone reaches the point in half the iterations of gmin
-# stepping. On KLU the integrator's deck failed at ss_cold in two of its six states either way, where ngspice's
-# own solver converged in all six (55 s), so on the ss process that deck starts on ngspice's own solver. A deck
+# stepping. On KLU the integrator's deck failed at ss_cold with either kind of stepping, where ngspice's own solver
+# converged in all six states (55 s), so on the ss process that deck starts on ngspice's own solver. A deck
 # whose operating point fails runs again on the next setting, and says so. The decks mark the place of the options
 # as the model's block decks do.
 SOLVER = BLOCK_SOLVER
@@ -37,6 +37,7 @@ SOLVERS = (".option rshunt=1e12 klu gminsteps=0",
 def solvers(corner, name):
     """The settings that a deck tries in turn at this corner."""
     return SOLVERS[2:] + SOLVERS[:2] if corner.process == "ss" and name == "integ" else SOLVERS
+
 
 FAILED = ("could not be simulated", "operating point failed", "simulation interrupted", "no such vector",
           "is not available", "error")
