@@ -46,8 +46,11 @@ FAILED = ("could not be simulated", "operating point failed", "simulation interr
 def deck_text(corner, path, solver):
     """The deck at the corner: signoff's header and cells in place of the leaves' own files."""
     deck = ROOT / path
+    source = deck.read_text().splitlines()
+    if SOLVER not in source:
+        raise BenchError(f"{path} has no '{SOLVER}' line")
     lines = [f"* {deck.name} at {corner.name}"] + corner.header + [f".include {corner.netlist}"]
-    for line in deck.read_text().splitlines()[1:]:
+    for line in source[1:]:
         match = re.match(r"\.include\s+(\S+)", line, re.I)
         if match:
             target = (deck.parent / match.group(1)).resolve()
@@ -55,8 +58,6 @@ def deck_text(corner, path, solver):
                 continue
             line = f".include {target}"
         lines.append(solver if line.strip() == SOLVER else line)
-    if SOLVER not in deck.read_text().splitlines():
-        raise BenchError(f"{path} has no '{SOLVER}' line")
     return "\n".join(lines) + "\n"
 
 

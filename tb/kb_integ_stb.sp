@@ -68,7 +68,7 @@ lop lx in 1e9
 vprobe cf out dc 0 ac {vac}
 iprobe 0 cf dc 0 ac {iac}
 
-* window comparators and the duty comparator, whose threshold VT is kb_igen's own
+* window comparators and the duty comparator on kb_igen's VT node, which DA2 also drives in kb_core, here left out
 cwv1 out 0 60f
 xc1 vdd 0 out vth set ibc1 kb_cmp
 xc2 vdd 0 vtl out rst ibc2 kb_cmp
